@@ -1,0 +1,27 @@
+* load step: 0.05 to 2 mA and back with 10 us edges, both ranges
+
+.include ../netlist/orr_dual_range_ldo.spice
+.param rsel=0
+
+vvin vin0 0 {vdd}
+rvin vin0 vin 1
+vvddl vddl0 0 {vddl}
+rvddl vddl0 vddl 10
+vref vref0 0 1.2
+rref vref0 vref 1k
+vrng rng0 0 {vddl*rsel}
+rrng rng0 rng 1k
+
+xdut vin vddl 0 vref rng vout orr_dual_range_ldo
+iload vout 0 pwl(0 50u 20u 50u 30u 2m 80u 2m 90u 50u)
+
+.control
+set num_threads=1
+tran 20n 140u
+wrdata load_step_lo.txt v(vout)
+alterparam rsel=1
+reset
+tran 20n 140u
+wrdata load_step_hi.txt v(vout)
+.endc
+.end

@@ -1,0 +1,34 @@
+* noise: output noise at 2 mA, both ranges, noiseless reference
+
+.include ../netlist/orr_dual_range_ldo.spice
+.param rsel=0
+
+vvin vin0 0 {vdd}
+rvin vin0 vin 1
+vvddl vddl0 0 {vddl}
+rvddl vddl0 vddl 10
+vref vref0 0 dc 1.2 ac 1
+rref vref0 vref 1k noisy=0
+vrng rng0 0 {vddl*rsel}
+rrng rng0 rng 1k
+
+xdut vin vddl 0 vref rng vout orr_dual_range_ldo
+iload vout 0 2m
+
+* KLU breaks .noise, so the default solver is kept.
+.control
+set num_threads=1
+noise v(vout) vref dec 20 10 100k 1
+setplot noise1
+wrdata noise_lo.txt onoise_spectrum
+setplot noise2
+print all > noise_lo_devices.txt
+alterparam rsel=1
+reset
+noise v(vout) vref dec 20 10 100k 1
+setplot noise3
+wrdata noise_hi.txt onoise_spectrum
+setplot noise4
+print all > noise_hi_devices.txt
+.endc
+.end

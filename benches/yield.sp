@@ -1,0 +1,24 @@
+* yield: 2.8 V range at 2 mA, one mismatch sample
+
+.include ../netlist/orr_dual_range_ldo.spice
+
+vvin vin0 0 pwl(0 0 5u {vdd})
+rvin vin0 vin 1
+vvddl vddl0 0 {vddl}
+rvddl vddl0 vddl 10
+vref vref0 0 1.2
+rref vref0 vref 1k
+vrng rng0 0 {vddl}
+rrng rng0 rng 1k
+
+xdut vin vddl 0 vref rng vout orr_dual_range_ldo
+iload vout 0 2m
+
+* The run starts from 0 V with uic: with mismatch, the operating point of the xhigh_po
+* divider can fail to converge, and a start from a ramp needs none.
+.control
+set num_threads=1
+tran 20n 40u uic
+wrdata yield.txt v(vout)
+.endc
+.end

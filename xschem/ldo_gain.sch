@@ -1,0 +1,39 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 -400 0 0 {name=p1 lab=VIN}
+C {iopin.sym} -400 -370 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -400 -340 0 0 {name=p3 lab=pbias}
+C {ipin.sym} -400 -310 0 0 {name=p4 lab=v1}
+C {opin.sym} -400 -280 0 0 {name=p5 lab=v2}
+T {ldo_gain: NMOS common source into the pass gate} -400 -520 0 0 0.35 0.35 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -250 0 0 {name=M0 W=32 L=4 nf=1 mult=1}
+C {lab_pin.sym} 20 -220 0 1 {name=l6 sig_type=std_logic lab=v2}
+C {lab_pin.sym} -20 -250 0 0 {name=l7 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 20 -280 0 1 {name=l8 sig_type=std_logic lab=VIN}
+C {lab_pin.sym} 20 -250 0 1 {name=l9 sig_type=std_logic lab=VIN}
+T {M0 W=32 L=4  load, about 16 uA} 60 -270 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -300 50 0 0 {name=M1 W=4 L=8 nf=1 mult=1}
+C {lab_pin.sym} -280 20 0 1 {name=l10 sig_type=std_logic lab=v2}
+C {lab_pin.sym} -320 50 0 0 {name=l11 sig_type=std_logic lab=v1}
+C {lab_pin.sym} -280 80 0 1 {name=l12 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -280 50 0 1 {name=l13 sig_type=std_logic lab=VSS}
+T {M1..M4 W=4 L=8  four mirror units at 4 uA each, equal density keeps the offset low} -240 30 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -100 50 0 0 {name=M2 W=4 L=8 nf=1 mult=1}
+C {lab_pin.sym} -80 20 0 1 {name=l14 sig_type=std_logic lab=v2}
+C {lab_pin.sym} -120 50 0 0 {name=l15 sig_type=std_logic lab=v1}
+C {lab_pin.sym} -80 80 0 1 {name=l16 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -80 50 0 1 {name=l17 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 50 0 0 {name=M3 W=4 L=8 nf=1 mult=1}
+C {lab_pin.sym} 120 20 0 1 {name=l18 sig_type=std_logic lab=v2}
+C {lab_pin.sym} 80 50 0 0 {name=l19 sig_type=std_logic lab=v1}
+C {lab_pin.sym} 120 80 0 1 {name=l20 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 120 50 0 1 {name=l21 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 50 0 0 {name=M4 W=4 L=8 nf=1 mult=1}
+C {lab_pin.sym} 320 20 0 1 {name=l22 sig_type=std_logic lab=v2}
+C {lab_pin.sym} 280 50 0 0 {name=l23 sig_type=std_logic lab=v1}
+C {lab_pin.sym} 320 80 0 1 {name=l24 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 50 0 1 {name=l25 sig_type=std_logic lab=VSS}
