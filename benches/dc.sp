@@ -1,4 +1,4 @@
-* dc: output against load, both ranges
+* dc: output against load, both ranges, from a slow load ramp
 
 .include ../netlist/orr_dual_range_ldo.spice
 .param rsel=0
@@ -13,15 +13,20 @@ vrng rng0 0 {vddl*rsel}
 rrng rng0 rng 1k
 
 xdut vin vddl 0 vref rng vout orr_dual_range_ldo
-iload vout 0 50u
+
+.include nodeset_ip.inc
+
+* A .dc sweep can jump to the xhigh_po divider's false solution between points; a 200 us ramp
+* follows the real one, and its 10 A/s slope adds about 2 mV at most.
+iload vout 0 pwl(0 50u 20u 50u 220u 2m)
 
 .control
 set num_threads=1
-dc iload 50u 2m 50u
+tran 50n 220u
 wrdata dc_lo.txt v(vout)
 alterparam rsel=1
 reset
-dc iload 50u 2m 50u
+tran 50n 220u
 wrdata dc_hi.txt v(vout)
 .endc
 .end

@@ -1,6 +1,7 @@
 * glitch: short RANGE pulses in the 1.8 V range at 0.05 mA
 
 .include ../netlist/orr_dual_range_ldo.spice
+.param rsel=0
 
 vvin vin0 0 {vdd}
 rvin vin0 vin 1
@@ -17,6 +18,8 @@ vrng rng0 0 pwl(0 0 10u 0 10.001u {vddl} 10.051u {vddl} 10.052u 0
 rrng rng0 rng 1k
 
 xdut vin vddl 0 vref rng vout orr_dual_range_ldo
+
+.include nodeset_ip.inc
 iload vout 0 50u
 
 .control

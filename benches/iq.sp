@@ -14,6 +14,8 @@ rrng rng0 rng 1k
 
 xdut vin vddl 0 vref rng vout orr_dual_range_ldo
 
+.include nodeset_ip.inc
+
 .control
 set num_threads=1
 tran 20n 30u

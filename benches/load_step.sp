@@ -13,6 +13,8 @@ vrng rng0 0 {vddl*rsel}
 rrng rng0 rng 1k
 
 xdut vin vddl 0 vref rng vout orr_dual_range_ldo
+
+.include nodeset_ip.inc
 iload vout 0 pwl(0 50u 20u 50u 30u 2m 80u 2m 90u 50u)
 
 .control

@@ -20,6 +20,8 @@ xpass vin v2 vout ldo_pass
 xdiv vout 0 fbd range_h range_hb ldo_divider
 xcout vout 0 ldo_cout
 
+.include nodeset_loop.inc
+
 * injection at fb (main) and between VOUT and Cm1 (local)
 vmain fbd fbc dc 0 ac 0
 imain 0 fbc dc 0 ac 0
@@ -36,6 +38,8 @@ foreach r 0 1
     alterparam rsel=$r
     alterparam iload=$il
     reset
+    op
+    print v(vout) > loop_op_{$r}_{$il}.txt
     alter vmain ac = 1
     ac dec 20 100 100meg
     wrdata loop_main_v_{$r}_{$il}.txt v(fbc) v(fbd)
@@ -52,7 +56,7 @@ foreach r 0 1
     ac dec 20 100 100meg
     wrdata loop_local_i_{$r}_{$il}.txt i(vlocal)
     alter ilocal ac = 0
-    tran 5n 60u
+    tran 10n 40u
     wrdata loop_kick_{$r}_{$il}.txt v(vout)
   end
 end

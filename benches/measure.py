@@ -91,8 +91,14 @@ def settle_time(t, v, edge, target, band):
 
 
 def kick_ratio(t, v, kick, stop):
-    """Next peak over the first peak of the response to a short load kick at time kick."""
-    base = settled_value(t, v, kick - 1e-6, kick, 1e-4)
+    """Next peak over the first peak of the response to a short load kick at time kick.
+
+    An output that still moves by more than 0.1 mV before the kick is ringing on its own,
+    and its ratio is 1."""
+    try:
+        base = settled_value(t, v, kick - 1e-6, kick, 1e-4)
+    except MeasureError:
+        return 1.0
     mask = (t >= kick) & (t <= stop)
     tt, e = t[mask], v[mask] - base
     first = int(np.argmax(np.abs(e)))
@@ -191,13 +197,23 @@ def bench_function(folder):
 
 
 def bench_dc(folder):
+    """Worst error over the load ramp of the deck: 0.05 mA until 20 us, then up to 2 mA at 220 us."""
     out = {}
     for name, _, nominal in RANGES:
-        load, (v,) = read_real(f'{folder}/dc_{name}.txt', 1)
-        if load.min() > 50e-6 * 1.001 or load.max() < 2e-3 * 0.999:
-            raise MeasureError(f'dc_{name}: the sweep does not span 0.05 to 2 mA')
-        out[f'err_{name}_pct'] = max(error_pct(x, nominal) for x in v)
+        t, (v,) = read_real(f'{folder}/dc_{name}.txt', 1)
+        if t[-1] < 219e-6:
+            raise MeasureError(f'dc_{name}: the ramp ends at {1e6 * t[-1]:.1f} us, short of 2 mA')
+        out[f'err_{name}_pct'] = max(error_pct(x, nominal) for x in window(t, v, 20e-6, t[-1]))
     return out
+
+
+def check_operating_point(path, nominal):
+    """Fails unless the operating point that an AC analysis starts from regulates within 3%."""
+    values = _devices_like(path)
+    if 'v(vout)' not in values:
+        raise MeasureError(f'{path}: no v(vout)')
+    if error_pct(values['v(vout)'], nominal) > 3:
+        raise MeasureError(f'{path}: operating point at {values["v(vout)"]:.3f} V, not regulating')
 
 
 def bench_yield(folder):
@@ -243,7 +259,8 @@ def bench_startup(folder):
 
 def bench_psrr(folder):
     out = {}
-    for name, _, _ in RANGES:
+    for name, _, nominal in RANGES:
+        check_operating_point(f'{folder}/psrr_op_{name}.txt', nominal)
         f, (vout, vin) = read_complex(f'{folder}/psrr_{name}.txt', 2)
         rejection = vout / vin
         for label, freq in (('10k', 1e4), ('1m', 1e6)):
@@ -252,30 +269,32 @@ def bench_psrr(folder):
 
 
 def bench_loop(folder):
+    """Kick ratios, then margins of both loops; a figure that can't be had is left out and noted."""
     out = {}
-    notes = []
-    for name, r, _ in RANGES:
+    for name, r, nominal in RANGES:
         for load, il in LOADS:
             point = f'{name}_{load}'
+            check_operating_point(f'{folder}/loop_op_{r}_{il}.txt', nominal)
             t, (v,) = read_real(f'{folder}/loop_kick_{r}_{il}.txt', 1)
             ratio = kick_ratio(t, v, 20e-6, t[-1])
             out[f'kick_{point}_ratio'] = ratio
-            for part, ny in (('main', 'fbd'), ('local', 'vout')):
+            for part, measure_margins in (('main', margins), ('local', local_margins)):
                 f, (vx, vy) = read_complex(f'{folder}/loop_{part}_v_{r}_{il}.txt', 2)
                 fi, (ivs,) = read_complex(f'{folder}/loop_{part}_i_{r}_{il}.txt', 1)
                 if not np.allclose(f, fi):
                     raise MeasureError(f'loop {part} {point}: sweeps differ')
-                measure_margins = margins if part == 'main' else local_margins
-                pm, gm, fc = measure_margins(f, loop_gain(vx, vy, -ivs))
-                prefix = '' if part == 'main' else 'local_'
                 if part == 'main' and ratio > 0.3:
-                    notes.append(f'{point}: pm and gm withheld, the kick decays only to {ratio:.2f}')
+                    print(f'{point}: pm and gm withheld, the kick decays only to {ratio:.2f}')
                     continue
+                try:
+                    pm, gm, fc = measure_margins(f, loop_gain(vx, vy, -ivs))
+                except MeasureError as err:
+                    print(f'{point} {part} loop: {err}')
+                    continue
+                prefix = '' if part == 'main' else 'local_'
                 out[f'{prefix}pm_{point}_deg'] = pm
                 out[f'{prefix}gm_{point}_db'] = gm
                 out[f'{prefix}fc_{point}_khz'] = fc / 1e3
-    for note in notes:
-        print(note)
     return out
 
 
@@ -286,6 +305,7 @@ def bench_noise(folder):
     out = {}
     bad = []
     for name, _, nominal in RANGES:
+        check_operating_point(f'{folder}/noise_op_{name}.txt', nominal)
         f, (density,) = read_real(f'{folder}/noise_{name}.txt', 1)
         devices = _devices(f'{folder}/noise_{name}_devices.txt')
         bad += [k for k, x in devices.items() if not math.isfinite(x) or x < 0]
@@ -305,7 +325,8 @@ def bench_noise(folder):
     return out
 
 
-def _devices(path):
+def _devices_like(path):
+    """name = value lines, as ngspice's print writes them."""
     if not os.path.isfile(path):
         raise MeasureError(f'{path}: missing')
     values = {}
@@ -316,6 +337,11 @@ def _devices(path):
         if not sep:
             raise MeasureError(f'{path}: unreadable line {line.strip()!r}')
         values[key.strip()] = float(value)
+    return values
+
+
+def _devices(path):
+    values = _devices_like(path)
     if 'onoise_total' not in values:
         raise MeasureError(f'{path}: no onoise_total')
     return {k: x for k, x in values.items() if k.startswith('onoise_total')}

@@ -13,11 +13,15 @@ vrng rng0 0 {vddl*rsel}
 rrng rng0 rng 1k
 
 xdut vin vddl 0 vref rng vout orr_dual_range_ldo
+
+.include nodeset_ip.inc
 iload vout 0 2m
 
 * KLU breaks .noise, so the default solver is kept.
 .control
 set num_threads=1
+op
+print v(vout) > noise_op_lo.txt
 noise v(vout) vref dec 20 10 100k 1
 setplot noise1
 wrdata noise_lo.txt onoise_spectrum
@@ -25,6 +29,8 @@ setplot noise2
 print all > noise_lo_devices.txt
 alterparam rsel=1
 reset
+op
+print v(vout) > noise_op_hi.txt
 noise v(vout) vref dec 20 10 100k 1
 setplot noise3
 wrdata noise_hi.txt onoise_spectrum

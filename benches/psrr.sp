@@ -13,14 +13,20 @@ vrng rng0 0 {vddl*rsel}
 rrng rng0 rng 1k
 
 xdut vin vddl 0 vref rng vout orr_dual_range_ldo
+
+.include nodeset_ip.inc
 iload vout 0 2m
 
 .control
 set num_threads=1
+op
+print v(vout) > psrr_op_lo.txt
 ac dec 20 100 10meg
 wrdata psrr_lo.txt v(vout) v(vin)
 alterparam rsel=1
 reset
+op
+print v(vout) > psrr_op_hi.txt
 ac dec 20 100 10meg
 wrdata psrr_hi.txt v(vout) v(vin)
 .endc

@@ -1,6 +1,7 @@
 * range step: 1.8 V to 2.8 V at 0.05 mA
 
 .include ../netlist/orr_dual_range_ldo.spice
+.param rsel=0
 
 vvin vin0 0 {vdd}
 rvin vin0 vin 1
@@ -12,6 +13,8 @@ vrng rng0 0 pwl(0 0 10u 0 10.001u {vddl})
 rrng rng0 rng 1k
 
 xdut vin vddl 0 vref rng vout orr_dual_range_ldo
+
+.include nodeset_ip.inc
 iload vout 0 50u
 
 .control

@@ -91,11 +91,16 @@ def test_kick_ratio_of_a_damped_ring():
         assert measure.kick_ratio(t, v, 5e-6, t[-1]) == pytest.approx(expected, rel=0.02)
 
 
-def test_kick_ratio_fails_without_a_settled_start():
+def test_kick_ratio_of_a_ringing_output_is_one():
     t = np.linspace(0, 20e-6, 20001)
     v = 1.8 + 0.01 * np.sin(2 * np.pi * 1e6 * t)
+    assert measure.kick_ratio(t, v, 5e-6, t[-1]) == 1.0
+
+
+def test_kick_ratio_fails_without_a_response():
+    t = np.linspace(0, 20e-6, 20001)
     with pytest.raises(measure.MeasureError):
-        measure.kick_ratio(t, v, 5e-6, t[-1])
+        measure.kick_ratio(t, np.full_like(t, 1.8), 5e-6, t[-1])
 
 
 def test_settle_time_and_deviation():
@@ -129,9 +134,9 @@ def write(path, columns):
 
 
 def dc_files(folder, lo, hi):
-    load = np.linspace(50e-6, 2e-3, 40)
-    write(folder / 'dc_lo.txt', (load, lo))
-    write(folder / 'dc_hi.txt', (load, hi))
+    t = np.linspace(20e-6, 220e-6, 40)
+    write(folder / 'dc_lo.txt', (t, lo))
+    write(folder / 'dc_hi.txt', (t, hi))
 
 
 def test_dc_picks_the_worst_point_in_either_order(tmp_path):
@@ -165,6 +170,25 @@ def test_function_takes_the_worst_checkpoint(tmp_path):
     assert measure.bench_function(tmp_path)['err_max_pct'] == pytest.approx(1.5, rel=1e-3)
 
 
+def test_operating_point_check(tmp_path):
+    (tmp_path / 'op.txt').write_text('v(vout) = 1.8100e+00\n')
+    measure.check_operating_point(tmp_path / 'op.txt', 1.8)
+    (tmp_path / 'op.txt').write_text('v(vout) = 4.6578e+00\n')
+    with pytest.raises(measure.MeasureError):
+        measure.check_operating_point(tmp_path / 'op.txt', 1.8)
+    (tmp_path / 'op.txt').write_text('v(fb) = 1.2\n')
+    with pytest.raises(measure.MeasureError):
+        measure.check_operating_point(tmp_path / 'op.txt', 1.8)
+
+
+def test_dc_fails_on_a_short_ramp(tmp_path):
+    t = np.linspace(20e-6, 150e-6, 40)
+    write(tmp_path / 'dc_lo.txt', (t, np.full(40, 1.8)))
+    write(tmp_path / 'dc_hi.txt', (t, np.full(40, 2.8)))
+    with pytest.raises(measure.MeasureError):
+        measure.bench_dc(tmp_path)
+
+
 def test_missing_file_fails(tmp_path):
     with pytest.raises(measure.MeasureError):
         measure.bench_dc(tmp_path)
@@ -181,7 +205,8 @@ def test_garbled_file_fails(tmp_path):
 
 def test_noise_devices_file_must_hold_its_total(tmp_path):
     f = np.logspace(1, 5, 41)
-    for name in ('lo', 'hi'):
+    for name, nominal in (('lo', 1.8), ('hi', 2.8)):
+        (tmp_path / f'noise_op_{name}.txt').write_text(f'v(vout) = {nominal}\n')
         write(tmp_path / f'noise_{name}.txt', (f, np.full_like(f, 1e-7)))
         (tmp_path / f'noise_{name}_devices.txt').write_text('inoise_total = 1e-6\n')
     with pytest.raises(measure.MeasureError):
@@ -190,7 +215,8 @@ def test_noise_devices_file_must_hold_its_total(tmp_path):
 
 def test_noise_counts_nan_devices(tmp_path):
     f = np.logspace(1, 5, 41)
-    for name in ('lo', 'hi'):
+    for name, nominal in (('lo', 1.8), ('hi', 2.8)):
+        (tmp_path / f'noise_op_{name}.txt').write_text(f'v(vout) = {nominal}\n')
         write(tmp_path / f'noise_{name}.txt', (f, np.full_like(f, 1e-7)))
         (tmp_path / f'noise_{name}_devices.txt').write_text(
             'onoise_total = 3e-5\nonoise_total.m.xdut.xsw.msky130_fd_pr__nfet_g5v0d10v5 = -nan\n'

@@ -174,27 +174,27 @@ C {lab_pin.sym} 2720 -350 0 1 {name=l122 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 -150 0 0 {name=C3 W=22.2 L=22.2 MF=1}
 C {lab_pin.sym} 2700 -180 0 1 {name=l123 sig_type=std_logic lab=vp1}
 C {lab_pin.sym} 2700 -120 0 1 {name=l124 sig_type=std_logic lab=VSS}
-T {outer Cm1, 7 pF in the 1.8 V range and 3.5 pF in the 2.8 V range} -400 150 0 0 0.3 0.3 {}
+T {outer Cm1, 7 pF in the 1.8 V range and 4.5 pF in the 2.8 V range} -400 150 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -200 300 0 0 {name=C10 W=22.2 L=22.2 MF=1}
 C {lab_pin.sym} -200 270 0 1 {name=l125 sig_type=std_logic lab=VOUT}
 C {lab_pin.sym} -200 330 0 1 {name=l126 sig_type=std_logic lab=x}
-T {C10..C12 1 pF, C13 0.5 pF  fixed part} -140 280 0 0 0.25 0.25 {}
+T {C10..C13 1 pF, C14 0.5 pF  fixed part} -140 280 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=C11 W=22.2 L=22.2 MF=1}
 C {lab_pin.sym} 0 270 0 1 {name=l127 sig_type=std_logic lab=VOUT}
 C {lab_pin.sym} 0 330 0 1 {name=l128 sig_type=std_logic lab=x}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 300 0 0 {name=C12 W=22.2 L=22.2 MF=1}
 C {lab_pin.sym} 200 270 0 1 {name=l129 sig_type=std_logic lab=VOUT}
 C {lab_pin.sym} 200 330 0 1 {name=l130 sig_type=std_logic lab=x}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 300 0 0 {name=C13 W=15.7 L=15.7 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 300 0 0 {name=C13 W=22.2 L=22.2 MF=1}
 C {lab_pin.sym} 400 270 0 1 {name=l131 sig_type=std_logic lab=VOUT}
 C {lab_pin.sym} 400 330 0 1 {name=l132 sig_type=std_logic lab=x}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 300 0 0 {name=C14 W=22.2 L=22.2 MF=1}
-C {lab_pin.sym} 700 270 0 1 {name=l133 sig_type=std_logic lab=VOUT}
-C {lab_pin.sym} 700 330 0 1 {name=l134 sig_type=std_logic lab=u}
-T {C14..C16 1 pF, C17 0.5 pF  switched part, parked on xr when out} 760 280 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 300 0 0 {name=C14 W=15.7 L=15.7 MF=1}
+C {lab_pin.sym} 600 270 0 1 {name=l133 sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 600 330 0 1 {name=l134 sig_type=std_logic lab=x}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 300 0 0 {name=C15 W=22.2 L=22.2 MF=1}
 C {lab_pin.sym} 900 270 0 1 {name=l135 sig_type=std_logic lab=VOUT}
 C {lab_pin.sym} 900 330 0 1 {name=l136 sig_type=std_logic lab=u}
+T {C15 C16 1 pF, C17 0.5 pF  switched part, parked on xr when out} 960 280 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 300 0 0 {name=C16 W=22.2 L=22.2 MF=1}
 C {lab_pin.sym} 1100 270 0 1 {name=l137 sig_type=std_logic lab=VOUT}
 C {lab_pin.sym} 1100 330 0 1 {name=l138 sig_type=std_logic lab=u}
@@ -213,20 +213,20 @@ C {lab_pin.sym} 1880 300 0 0 {name=l146 sig_type=std_logic lab=range_h}
 C {lab_pin.sym} 1920 330 0 1 {name=l147 sig_type=std_logic lab=xr}
 C {lab_pin.sym} 1920 300 0 1 {name=l148 sig_type=std_logic lab=VSS}
 T {M31 W=1 L=0.5  park} 1960 280 0 0 0.25 0.25 {}
-T {inner Cm2 with Rz, 8 pF in the 1.8 V range and 1.2 pF in the 2.8 V range} -400 500 0 0 0.3 0.3 {}
+T {inner Cm2 with Rz, 8 pF in the 1.8 V range and 1.6 pF in the 2.8 V range} -400 500 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} -200 650 0 0 {name=R1 L=18.3 mult=1}
 C {lab_pin.sym} -200 620 0 1 {name=l149 sig_type=std_logic lab=v2}
 C {lab_pin.sym} -200 680 0 1 {name=l150 sig_type=std_logic lab=z}
 C {lab_pin.sym} -220 650 0 0 {name=l151 sig_type=std_logic lab=VSS}
 T {R1 about 20 kohm  damps the outer local loop, larger lets it ring at full load} -140 630 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 650 0 0 {name=C20 W=24.35 L=24.35 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 650 0 0 {name=C20 W=28.1 L=28.1 MF=1}
 C {lab_pin.sym} 100 620 0 1 {name=l152 sig_type=std_logic lab=z}
 C {lab_pin.sym} 100 680 0 1 {name=l153 sig_type=std_logic lab=v1}
-T {C20 1.2 pF  fixed part, small so v2 follows VIN for PSRR} 160 630 0 0 0.25 0.25 {}
+T {C20 1.6 pF  fixed part, small so v2 follows VIN for PSRR} 160 630 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 900 0 0 {name=C23 W=22.2 L=22.2 MF=1}
 C {lab_pin.sym} 100 870 0 1 {name=l154 sig_type=std_logic lab=z}
 C {lab_pin.sym} 100 930 0 1 {name=l155 sig_type=std_logic lab=w}
-T {C23..C28 1 pF, C29 0.8 pF  switched part, parked on vp1 when out} 160 880 0 0 0.25 0.25 {}
+T {C23..C28 1 pF, C29 0.4 pF  switched part, parked on vp1 when out} 160 880 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 900 0 0 {name=C24 W=22.2 L=22.2 MF=1}
 C {lab_pin.sym} 300 870 0 1 {name=l156 sig_type=std_logic lab=z}
 C {lab_pin.sym} 300 930 0 1 {name=l157 sig_type=std_logic lab=w}
@@ -242,7 +242,7 @@ C {lab_pin.sym} 900 930 0 1 {name=l163 sig_type=std_logic lab=w}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 900 0 0 {name=C28 W=22.2 L=22.2 MF=1}
 C {lab_pin.sym} 1100 870 0 1 {name=l164 sig_type=std_logic lab=z}
 C {lab_pin.sym} 1100 930 0 1 {name=l165 sig_type=std_logic lab=w}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 900 0 0 {name=C29 W=19.9 L=19.9 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 900 0 0 {name=C29 W=14.0 L=14.0 MF=1}
 C {lab_pin.sym} 1300 870 0 1 {name=l166 sig_type=std_logic lab=z}
 C {lab_pin.sym} 1300 930 0 1 {name=l167 sig_type=std_logic lab=w}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1700 900 0 0 {name=M32 W=4 L=0.5 nf=1 mult=1}
