@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Figures of the orr_dual_range_ldo benches, computed from the files that each deck writes with wrdata.
-
-Run as `python3 benches/measure.py BENCH` after the deck. It reads BENCH's files from $SIGNOFF_DIR (or the
-current folder), prints each figure as `name = value`, and exits non-zero when a file is missing or garbled
-or a waveform does not give an answer.
-"""
+"""Bench figures from the files that each deck writes with wrdata; usage: measure.py BENCH."""
 import math
 import os
 import sys

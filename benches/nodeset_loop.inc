@@ -14,4 +14,5 @@
 + v(xbias.tap)={vdd*8/19} v(xbias.tap12)={vdd*7/19} v(xbias.tap13)={vdd*6/19} v(xbias.tap14)={vdd*5/19} v(xbias.tap15)={vdd*4/19}
 + v(xbias.tap16)={vdd*3/19} v(xbias.tap17)={vdd*2/19} v(xbias.tap18)={vdd*1/19}
 .nodeset v(v1)=1.18 v(v2)={vdd-1.5} v(xcore.d)=1.19 v(xcore.xea.tail)=2.7
-+ v(xcore.xcomp.x)=0.77 v(xcore.xcomp.ncg)=1.87 v(xcore.xcomp.psrc)={vdd-1.35} v(xcore.xcomp.pcas)={vdd-1.9}
++ v(xcore.xcomp.x)=0.77 v(xcore.xcomp.ncg)=1.87 v(xcore.xcomp.psrc)={vdd-1.8} v(xcore.xcomp.pcas)={vdd-2.45}
++ v(xcore.xcomp.nsink)=1.41

@@ -15,12 +15,16 @@ replica's VSD. The systematic error dropped to under 1 mV.
 
 Buffer mismatch dominates the output spread
 -------------------------------------------
-With the replica in place, 20 mismatch seeds at tt still gave a 60 mV sigma on the 2.8 V output. The
-sigma of the buffer's source and sink currents is about 1.6% of 20 uA per unit pair, and the difference
-goes straight into the mirror against a pair gm of about 17 uS, so it reads as 25 mV at the input. A try
-with resistor-degenerated units cut the sigma to 28 mV but needed a 0.6 V higher diode node, which made
-the mirror slow enough to lose 7 dB of gain margin at full load, and it was backed out. This is the open
-cause of the yield row (see the pending list).
+With the replica in place, the yield row still missed: 20 of 80 runs over 2.5%, worst 4.7%, sigma 1.2%
+(signoff run, ss_cold, 2.8 V range, VIN 3.1 V, 2 mA). The buffer's source and sink units (W=10 L=4 and
+W=5 L=4, in moderate inversion) differed by about 1.6% of 20 uA each, and the difference goes straight
+into the mirror against a pair gm of about 17 uS, so it read as 25 mV at the input. A try with
+resistor-degenerated units cut the spread in half but needed a 0.6 V higher diode node, which slowed the
+mirror and cost 7 dB of gain margin at full load, so it was backed out. The units are now in strong
+inversion (PMOS W=5 L=10, NMOS W=3 L=10), the sinks take their gate from a diode of their own unit fed by
+five pbias units, and pcas is lowered so the longer sources keep 1 V across them. The same run then gave
+a worst error of 1.77% and a sigma of 0.41% (signoff sim of the yield bench, ss_cold, both temperature
+ends, 80 runs). The extra diode costs 5 uA of quiescent current.
 
 Full-load ring of the outer local loop
 --------------------------------------
