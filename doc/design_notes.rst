@@ -46,7 +46,8 @@ PSRR at 10 kHz set by Cm2, not by the crossover
 -----------------------------------------------
 The first capacitor set (Cm1 4 pF and Cm2 3 pF in the 2.8 V range) gave 27 to 29 dB at 10 kHz against the
 specification's 30 dB (signoff sim of the psrr bench, tt, both temperature ends). Changing Cm1 moved it by
-under 0.1 dB. A smaller Cm2 lets the pass gate follow VIN, and 1.6 pF gives 34 dB in the scratch core. The
+under 0.1 dB. A smaller Cm2 lets the pass gate follow VIN, and 1.6 pF gives 34 dB in the scratch core and 31.1 dB
+at worst in the signoff run (ss_cold, 85 C). The
 2.8 V range now has Cm1 = 4.5 pF and Cm2 = 1.6 pF, and the 1.8 V range 7 pF and 8 pF, which is not the
 square law of the plan: the light-load kick in the 2.8 V range needed the larger Cm1.
 

@@ -38,8 +38,9 @@ row or run that covers it. Rows are named as in ``signoff/orr_dual_range_ldo.tom
    * - R4
      - An xhigh_po beta multiplier moves the bias 0.5 to 2.3 times over the corners.
      - serious
-     - res_high_po in the beta multiplier with its pair in weak inversion: 0.77 to 1.34 times the typical
-       unit current over the corners and crossings.
+     - res_high_po in the beta multiplier with its pair in weak inversion: the unit current stays within
+       0.76 to 1.37 uA against 1.0 uA at typical over the three corners, both VIN ends and both
+       temperature ends.
      - bias bench: rows bias_unit_p and bias_unit_n at every corner, both VIN ends and both temperature ends.
    * - R5
      - Wide divider units for a 0.1% ratio budget pull the fb pole down to 3.8 MHz.
@@ -93,7 +94,8 @@ row or run that covers it. Rows are named as in ``signoff/orr_dual_range_ldo.tom
      - With the plan's gm1 of 25 uS and g_inj of 0.4 mS the main loop has about 51 degrees at typical in
        the 1.8 V range at 0.05 mA, and about 45 degrees with a 1.5 times higher crossover.
      - serious
-     - gm1 is 17 uS and Cm1 7 pF in the 1.8 V range, so the crossover is near 180 kHz.
+     - gm1 is 17 uS and Cm1 7 pF in the 1.8 V range, so the crossover is near 160 to 180 kHz. The
+       signoff run gives 55.8 degrees at worst (ff_hot, 85 C, 3.6 V) and a kick ratio of 0.27.
      - pm_lo_light and gm_lo_light at every corner; kick_lo_light.
    * - R14
      - A model defined only by small-signal parameters pulls VOUT from 2.8 to 1.8 V in about 1 us, where

@@ -203,24 +203,23 @@ def test_garbled_file_fails(tmp_path):
         measure.bench_yield(tmp_path)
 
 
-def test_noise_devices_file_must_hold_its_total(tmp_path):
+def noise_files(folder, devices):
     f = np.logspace(1, 5, 41)
     for name, nominal in (('lo', 1.8), ('hi', 2.8)):
-        (tmp_path / f'noise_op_{name}.txt').write_text(f'v(vout) = {nominal}\n')
-        write(tmp_path / f'noise_{name}.txt', (f, np.full_like(f, 1e-7)))
-        (tmp_path / f'noise_{name}_devices.txt').write_text('inoise_total = 1e-6\n')
+        (folder / f'noise_op_{name}.txt').write_text(f'v(vout) = {nominal}\n')
+        write(folder / f'noise_{name}.txt', (f, np.full_like(f, 1e-7)))
+        (folder / f'noise_{name}_devices.txt').write_text(devices)
+
+
+def test_noise_devices_file_must_hold_its_total(tmp_path):
+    noise_files(tmp_path, 'inoise_total = 1e-6\n')
     with pytest.raises(measure.MeasureError):
         measure.bench_noise(tmp_path)
 
 
 def test_noise_counts_nan_devices(tmp_path):
-    f = np.logspace(1, 5, 41)
-    for name, nominal in (('lo', 1.8), ('hi', 2.8)):
-        (tmp_path / f'noise_op_{name}.txt').write_text(f'v(vout) = {nominal}\n')
-        write(tmp_path / f'noise_{name}.txt', (f, np.full_like(f, 1e-7)))
-        (tmp_path / f'noise_{name}_devices.txt').write_text(
-            'onoise_total = 3e-5\nonoise_total.m.xdut.xsw.msky130_fd_pr__nfet_g5v0d10v5 = -nan\n'
-            'onoise_total.m.xdut.xsw.msky130_fd_pr__nfet_g5v0d10v5.id = -nan\n')
+    noise_files(tmp_path, 'onoise_total = 3e-5\nonoise_total.m.xdut.xsw.msky130_fd_pr__nfet_g5v0d10v5 = -nan\n'
+                          'onoise_total.m.xdut.xsw.msky130_fd_pr__nfet_g5v0d10v5.id = -nan\n')
     out = measure.bench_noise(tmp_path)
     assert out['bad_devices'] == 1
     assert out['vn_lo_uvrms'] > 1e6 * 1e-7 * math.sqrt(1e5 - 10)
