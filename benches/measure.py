@@ -94,8 +94,7 @@ def kick_ratio(t, v, kick, stop):
         base = settled_value(t, v, kick - 1e-6, kick, 1e-4)
     except MeasureError:
         return 1.0
-    mask = (t >= kick) & (t <= stop)
-    tt, e = t[mask], v[mask] - base
+    e = window(t, v, kick, stop) - base
     first = int(np.argmax(np.abs(e)))
     p1 = e[first]
     if abs(p1) < 1e-6:
@@ -115,7 +114,7 @@ def loop_gain(vx, vy, iy):
 
 
 def margins(freq, loop):
-    """Phase margin (deg) at the lowest of all unity crossings and gain margin (dB).
+    """Phase margin (deg), the smallest over all unity crossings, and gain margin (dB).
 
     The gain margin is the attenuation where the phase first reaches -180 degrees above the first
     crossing; where it never does, it is the least attenuation found above the first crossing."""
@@ -236,8 +235,7 @@ def bench_iq(folder):
     currents = []
     for name, _, nominal in RANGES:
         t, (v, ivin, ivddl) = read_real(f'{folder}/iq_{name}.txt', 3)
-        error_ok = error_pct(settled_value(t, v, t[-1] - 5e-6, t[-1], 5e-3), nominal) < 5
-        if not error_ok:
+        if error_pct(settled_value(t, v, t[-1] - 5e-6, t[-1], 5e-3), nominal) > 5:
             raise MeasureError(f'iq_{name}: output not regulating')
         supply = -(ivin + ivddl)
         currents.append(float(window(t, supply, t[-1] - 5e-6, t[-1]).mean()))
