@@ -203,7 +203,7 @@ def bench_dc(folder):
 
 def check_operating_point(path, nominal):
     """Fails unless the operating point that an AC analysis starts from regulates within 3%."""
-    values = _devices_like(path)
+    values = read_printed(path)
     if 'v(vout)' not in values:
         raise MeasureError(f'{path}: no v(vout)')
     if error_pct(values['v(vout)'], nominal) > 3:
@@ -318,7 +318,7 @@ def bench_noise(folder):
     return out
 
 
-def _devices_like(path):
+def read_printed(path):
     """name = value lines, as ngspice's print writes them."""
     if not os.path.isfile(path):
         raise MeasureError(f'{path}: missing')
@@ -334,7 +334,7 @@ def _devices_like(path):
 
 
 def _devices(path):
-    values = _devices_like(path)
+    values = read_printed(path)
     if 'onoise_total' not in values:
         raise MeasureError(f'{path}: no onoise_total')
     return {k: x for k, x in values.items() if k.startswith('onoise_total')}

@@ -33,7 +33,8 @@ row or run that covers it. Rows are named as in ``signoff/orr_dual_range_ldo.tom
      - A pass device of 1 to 2 mm raises gm3 to 13 to 20 mS and the gate to 3 pF.
      - serious
      - 16 segments of 9.5 um at L 0.5 um (152 um). It carries 2.77 mA at the dropout point (ss, 85 C,
-       VIN 3.1 V, VSD 0.24 V, VSG 2.4 V), and gm3 stays at or below 7.9 mS.
+       VIN 3.1 V, VSD 0.24 V, VSG 2.4 V), and gm3 stays at or below 7.9 mS (block simulations of the
+       ldo_pass schematic at tt, ss and ff).
      - yield_low_vin and vout_hi_error at VIN 3.1 V; kick_lo_full.
    * - R4
      - An xhigh_po beta multiplier moves the bias 0.5 to 2.3 times over the corners.
@@ -46,13 +47,15 @@ row or run that covers it. Rows are named as in ``signoff/orr_dual_range_ldo.tom
      - Wide divider units for a 0.1% ratio budget pull the fb pole down to 3.8 MHz.
      - serious
      - 21 units of res_xhigh_po 2.85 um by 28 um. The fb pole is 8.5 to 9.7 MHz at ss_cold (7.1 to 7.6 MHz
-       with the temperature coefficient ngspice drops put back by hand); ratio sigma 0.07 to 0.11%.
+       with the temperature coefficient ngspice drops put back by hand); ratio sigma 0.07 to 0.11% (block
+       simulations of the ldo_divider schematic, 40 seeds at tt).
      - yield_low_vin; loop bench at ss_cold.
    * - R6
      - In the 2.8 V range, v1 winds up while the loop is in dropout during power-up and VOUT overshoots
        3.0 V.
      - serious
-     - A VIN-ready comparator (rising trip 2.85 V, falling 2.71 V) holds the pass gate at VIN and clamps v1
+     - A VIN-ready comparator (rising trip 2.85 V, falling 2.71 V, block simulations of the ldo_bias
+       schematic) holds the pass gate at VIN and clamps v1
        until VIN can regulate.
      - powerup bench: rows powerup_lo_10u, powerup_lo_100u, powerup_hi_10u, powerup_hi_100u.
    * - R7
@@ -64,7 +67,8 @@ row or run that covers it. Rows are named as in ``signoff/orr_dual_range_ldo.tom
    * - R8
      - The corners never run the level shifter at VIN 3.6 V with VDDL 1.62 V at -20 C.
      - serious
-     - The latch's NMOS to PMOS current ratio is 10 or more there.
+     - The latch's NMOS to PMOS current ratio is 10 or more there (block simulations of the
+       ldo_level_shifter schematic at ss, and 8.1 at fs).
      - range_settle and range_peak at every combination of VIN 3.1 and 3.6 V, VDDL 1.62 and 1.98 V,
        -20 and 85 C.
    * - R9
@@ -80,7 +84,8 @@ row or run that covers it. Rows are named as in ``signoff/orr_dual_range_ldo.tom
    * - R11
      - A 200 ns RANGE pulse lifts the 1.8 V output to 2.16 V for 1.3 us.
      - minor
-     - An RC and Schmitt deglitch of 2.1 to 3.1 us in the VIN domain rejects pulses of 1 us and shorter.
+     - An RC and Schmitt deglitch of 2.1 to 3.1 us in the VIN domain rejects pulses of 1 us and shorter
+       (block simulations of the ldo_level_shifter schematic at the three corners and the crossings).
      - glitch bench: row range_glitch (50 ns, 100 ns, 300 ns and 1 us pulses).
    * - R12
      - Fully-on nfet_g5v0d10v5 switches get negative thermal noise from the kit, so .noise reads low or
