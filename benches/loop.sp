@@ -2,7 +2,22 @@
 
 * The IP is wired here block by block, as in its netlist, with injection points at fb and in the Cm1 path.
 .include ../netlist/ldo_core.spice
-.param rsel=0 iload=50u main=1
+.param rsel=0 iload=50u
+
+.subckt ldo_open VIN VDDL VSS VREF RANGE VOUT
+xbias VIN VSS VREF pbias nbias v1 v2 ldo_bias
+xshift VIN VDDL VSS RANGE range_h range_hb ldo_level_shifter
+xcore VIN VSS pbias nbias VREF fbc v1 v2 vcm range_h range_hb ldo_core
+xpass VIN v2 VOUT ldo_pass
+xdiv VOUT VSS fb range_h range_hb ldo_divider
+xcout VOUT VSS ldo_cout
+
+* injection at fb (main) and between VOUT and Cm1 (local)
+vmain fb fbc dc 0 ac 0
+imain VSS fbc dc 0 ac 0
+vlocal VOUT vcm dc 0 ac 0
+ilocal VSS vcm dc 0 ac 0
+.ends ldo_open
 
 vvin vin0 0 {vdd}
 rvin vin0 vin 1
@@ -13,20 +28,10 @@ rref vref0 vref 1k
 vrng rng0 0 {vddl*rsel}
 rrng rng0 rng 1k
 
-xbias vin 0 vref pbias nbias v1 v2 ldo_bias
-xshift vin vddl 0 rng range_h range_hb ldo_level_shifter
-xcore vin 0 pbias nbias vref fbc v1 v2 vcm range_h range_hb ldo_core
-xpass vin v2 vout ldo_pass
-xdiv vout 0 fbd range_h range_hb ldo_divider
-xcout vout 0 ldo_cout
+xdut vin vddl 0 vref rng vout ldo_open
 
-.include nodeset_loop.inc
-
-* injection at fb (main) and between VOUT and Cm1 (local)
-vmain fbd fbc dc 0 ac 0
-imain 0 fbc dc 0 ac 0
-vlocal vout vcm dc 0 ac 0
-ilocal 0 vcm dc 0 ac 0
+.include nodeset_ip.inc
+.nodeset v(xdut.fbc)=1.2
 
 * 1 uA, 20 ns kick on top of the load
 iload vout 0 pwl(0 {iload} 20u {iload} 20.001u {iload+1u} 20.021u {iload+1u} 20.022u {iload})
@@ -40,22 +45,22 @@ foreach r 0 1
     reset
     op
     print v(vout) > loop_op_{$r}_{$il}.txt
-    alter vmain ac = 1
+    alter v.xdut.vmain ac = 1
     ac dec 20 100 100meg
-    wrdata loop_main_v_{$r}_{$il}.txt v(fbc) v(fbd)
-    alter vmain ac = 0
-    alter imain ac = 1
+    wrdata loop_main_v_{$r}_{$il}.txt v(xdut.fbc) v(xdut.fb)
+    alter v.xdut.vmain ac = 0
+    alter i.xdut.imain ac = 1
     ac dec 20 100 100meg
-    wrdata loop_main_i_{$r}_{$il}.txt i(vmain)
-    alter imain ac = 0
-    alter vlocal ac = 1
+    wrdata loop_main_i_{$r}_{$il}.txt i(v.xdut.vmain)
+    alter i.xdut.imain ac = 0
+    alter v.xdut.vlocal ac = 1
     ac dec 20 100 100meg
-    wrdata loop_local_v_{$r}_{$il}.txt v(vcm) v(vout)
-    alter vlocal ac = 0
-    alter ilocal ac = 1
+    wrdata loop_local_v_{$r}_{$il}.txt v(xdut.vcm) v(vout)
+    alter v.xdut.vlocal ac = 0
+    alter i.xdut.ilocal ac = 1
     ac dec 20 100 100meg
-    wrdata loop_local_i_{$r}_{$il}.txt i(vlocal)
-    alter ilocal ac = 0
+    wrdata loop_local_i_{$r}_{$il}.txt i(v.xdut.vlocal)
+    alter i.xdut.ilocal ac = 0
     tran 10n 40u
     wrdata loop_kick_{$r}_{$il}.txt v(vout)
   end

@@ -1,18 +1,0 @@
-* operating-point start for the xhigh_po strings (divider taps and the VIN tap of the hold)
-* The kit's xhigh_po body has a voltage coefficient that turns its resistance negative far from
-* any real bias, and ngspice can settle there with VOUT near 5 V. Starting every node of both
-* strings near its real value keeps Newton away from that region. The core nodes are set too,
-* since without them Newton fails at 2 mA and the transient fallback can stop short. The deck
-* defines rsel.
-.nodeset v(pbias)={vdd-1.3} v(nbias)=1.1 v(vout)={1.8+rsel} v(fbd)=1.2 v(fbc)=1.2
-.nodeset v(xdiv.tap1)={(1.8+rsel)*1/21} v(xdiv.tap2)={(1.8+rsel)*2/21} v(xdiv.tap3)={(1.8+rsel)*3/21} v(xdiv.tap4)={(1.8+rsel)*4/21} v(xdiv.tap5)={(1.8+rsel)*5/21}
-+ v(xdiv.tap6)={(1.8+rsel)*6/21} v(xdiv.tap7)={(1.8+rsel)*7/21} v(xdiv.tap8)={(1.8+rsel)*8/21} v(xdiv.tap9)={(1.8+rsel)*9/21} v(xdiv.tap10)={(1.8+rsel)*10/21}
-+ v(xdiv.tap11)={(1.8+rsel)*11/21} v(xdiv.tap12)={(1.8+rsel)*12/21} v(xdiv.tap13)={(1.8+rsel)*13/21} v(xdiv.tap14)={(1.8+rsel)*14/21} v(xdiv.tap15)={(1.8+rsel)*15/21}
-+ v(xdiv.tap16)={(1.8+rsel)*16/21} v(xdiv.tap17)={(1.8+rsel)*17/21} v(xdiv.tap18)={(1.8+rsel)*18/21} v(xdiv.tap19)={(1.8+rsel)*19/21} v(xdiv.tap20)={(1.8+rsel)*20/21}
-.nodeset v(xbias.hyst)={vdd*18/19} v(xbias.tap2)={vdd*17/19} v(xbias.tap3)={vdd*16/19} v(xbias.tap4)={vdd*15/19} v(xbias.tap5)={vdd*14/19}
-+ v(xbias.tap6)={vdd*13/19} v(xbias.tap7)={vdd*12/19} v(xbias.tap8)={vdd*11/19} v(xbias.tap9)={vdd*10/19} v(xbias.tap10)={vdd*9/19}
-+ v(xbias.tap)={vdd*8/19} v(xbias.tap12)={vdd*7/19} v(xbias.tap13)={vdd*6/19} v(xbias.tap14)={vdd*5/19} v(xbias.tap15)={vdd*4/19}
-+ v(xbias.tap16)={vdd*3/19} v(xbias.tap17)={vdd*2/19} v(xbias.tap18)={vdd*1/19}
-.nodeset v(v1)=1.18 v(v2)={vdd-1.5} v(xcore.d)=1.19 v(xcore.xea.tail)=2.7
-+ v(xcore.xcomp.x)=0.77 v(xcore.xcomp.ncg)=1.87 v(xcore.xcomp.psrc)={vdd-1.8} v(xcore.xcomp.pcas)={vdd-2.45}
-+ v(xcore.xcomp.nsink)=1.41
