@@ -2,10 +2,15 @@ PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CONFIG := signoff/orr_dual_range_ldo.toml
-CELLS := ldo_bias ldo_ea ldo_gain ldo_comp ldo_pass ldo_divider ldo_level_shifter ldo_cout
+CELLS := ldo_bias ldo_ea ldo_gain ldo_comp ldo_clamp ldo_pass ldo_divider ldo_level_shifter ldo_cout
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: netlists typ corners mc unit test pending
+CROSSINGS := benches/crossings.toml
+CROSSING_CORNERS := ss_hot ff_cold ff_hot_low_vin sf_cold fs_cold ss_low_passives ff_high_passives
+CROSSING_BENCHES := pass divider latch deglitch bias dc range_step glitch startup loop psrr
+SIM_CORES ?= 2
+
+.PHONY: netlists typ corners mc crossings unit test pending
 
 netlists: $(NETLISTS)
 
@@ -24,6 +29,21 @@ corners: netlists
 
 mc: netlists
 	signoff sim $(CONFIG) yield --corner ss_cold
+
+# Rows keep their own sweeps of temperature, VIN and VDDL, so each crossing point is among the runs of its
+# corner. Every run is made even after a failure, and the target fails at the end if any did.
+crossings: netlists
+	@mkdir -p build/crossings; failed=""; \
+	for bench in $(CROSSING_BENCHES); do \
+		for corner in $(CROSSING_CORNERS); do \
+			log=build/crossings/$$bench.$$corner.log; \
+			echo "crossing $$bench $$corner"; \
+			signoff sim $(CROSSINGS) $$bench --corner $$corner --samples 0 -j $(SIM_CORES) \
+				--out build/crossings/$$bench/$$corner > $$log 2>&1 || failed="$$failed $$bench.$$corner"; \
+			grep '^row ' $$log || echo "no row printed, see $$log"; \
+		done; \
+	done; \
+	test -z "$$failed" || { echo "failed:$$failed"; exit 1; }
 
 unit:
 	python3 -m pytest -q tests

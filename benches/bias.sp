@@ -5,7 +5,7 @@ rvin vin0 vin 1
 vref vref0 0 1.2
 rref vref0 vref 1k
 
-xbias vin 0 vref pbias nbias v1 v2 ldo_bias
+xbias vin 0 vref pbias nbias v1 v2 ready ldo_bias
 
 * one unit of each kind at VSD and VDS of 1 V
 xpu dp pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1

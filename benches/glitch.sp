@@ -1,6 +1,7 @@
 * glitch: short RANGE pulses in the 1.8 V range at 0.05 mA
 
 .include ../netlist/orr_dual_range_ldo.spice
+.include load.inc
 .param rsel=0
 
 vvin vin0 0 {vdd}
@@ -20,11 +21,13 @@ rrng rng0 rng 1k
 xdut vin vddl 0 vref rng vout orr_dual_range_ldo
 
 .include nodeset_ip.inc
-iload vout 0 50u
+vload lctl 0 50u
+xload vout 0 lctl sink_load
 
 .control
 set num_threads=1
+save v(vout) v(vin)
 tran 20n 90u
-wrdata glitch.txt v(vout)
+wrdata glitch.txt v(vout) v(vin)
 .endc
 .end

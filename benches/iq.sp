@@ -18,11 +18,12 @@ xdut vin vddl 0 vref rng vout orr_dual_range_ldo
 
 .control
 set num_threads=1
+save v(vout) v(vin) i(vvin) i(vvddl)
 tran 20n 30u
-wrdata iq_lo.txt v(vout) i(vvin) i(vvddl)
+wrdata iq_lo.txt v(vout) v(vin) i(vvin) i(vvddl)
 alterparam rsel=1
 reset
 tran 20n 30u
-wrdata iq_hi.txt v(vout) i(vvin) i(vvddl)
+wrdata iq_hi.txt v(vout) v(vin) i(vvin) i(vvddl)
 .endc
 .end

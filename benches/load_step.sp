@@ -1,6 +1,7 @@
 * load step: 0.05 to 2 mA and back with 10 us edges, both ranges
 
 .include ../netlist/orr_dual_range_ldo.spice
+.include load.inc
 .param rsel=0
 
 vvin vin0 0 {vdd}
@@ -15,15 +16,17 @@ rrng rng0 rng 1k
 xdut vin vddl 0 vref rng vout orr_dual_range_ldo
 
 .include nodeset_ip.inc
-iload vout 0 pwl(0 50u 20u 50u 30u 2m 80u 2m 90u 50u)
+vload lctl 0 pwl(0 50u 20u 50u 30u 2m 80u 2m 90u 50u)
+xload vout 0 lctl sink_load
 
 .control
 set num_threads=1
+save v(vout) v(vin)
 tran 20n 140u
-wrdata load_step_lo.txt v(vout)
+wrdata load_step_lo.txt v(vout) v(vin)
 alterparam rsel=1
 reset
 tran 20n 140u
-wrdata load_step_hi.txt v(vout)
+wrdata load_step_hi.txt v(vout) v(vin)
 .endc
 .end

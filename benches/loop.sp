@@ -1,22 +1,21 @@
-* loop: main and outer local loop gain by double injection, and a load kick, both ranges and loads
+* loop: main loop gain by double injection at fb, and a load kick, both ranges and loads
 
-* The IP is wired here block by block, as in its netlist, with injection points at fb and in the Cm1 path.
+* The IP is wired here block by block, as in its netlist, with the injection point at fb.
 .include ../netlist/ldo_core.spice
+.include load.inc
 .param rsel=0 iload=50u
 
 .subckt ldo_open VIN VDDL VSS VREF RANGE VOUT
-xbias VIN VSS VREF pbias nbias v1 v2 ldo_bias
+xbias VIN VSS VREF pbias nbias v1 v2 ready ldo_bias
 xshift VIN VDDL VSS RANGE range_h range_hb ldo_level_shifter
-xcore VIN VSS pbias nbias VREF fbc v1 v2 vcm range_h range_hb ldo_core
+xcore VIN VSS pbias nbias VREF fbc v1 v2 VOUT range_h range_hb ready ldo_core
 xpass VIN v2 VOUT ldo_pass
 xdiv VOUT VSS fb range_h range_hb ldo_divider
 xcout VOUT VSS ldo_cout
 
-* injection at fb (main) and between VOUT and Cm1 (local)
+* injection at fb
 vmain fb fbc dc 0 ac 0
 imain VSS fbc dc 0 ac 0
-vlocal VOUT vcm dc 0 ac 0
-ilocal VSS vcm dc 0 ac 0
 .ends ldo_open
 
 vvin vin0 0 {vdd}
@@ -34,8 +33,11 @@ xdut vin vddl 0 vref rng vout ldo_open
 .nodeset v(xdut.fbc)=1.2
 
 * 1 uA, 20 ns kick on top of the load
-iload vout 0 pwl(0 {iload} 20u {iload} 20.001u {iload+1u} 20.021u {iload+1u} 20.022u {iload})
+vload lctl 0 pwl(0 {iload} 20u {iload} 20.001u {iload+1u} 20.021u {iload+1u} 20.022u {iload})
+xload vout 0 lctl sink_load
 
+* The outer local loop (VOUT, Cm1, buffer, mirror, v1, Cm2, pass device) has an unstable open-loop
+* pole pair at some corners, so no margin is read on it. The kick judges it in closed loop.
 .control
 set num_threads=1
 foreach r 0 1
@@ -44,25 +46,17 @@ foreach r 0 1
     alterparam iload=$il
     reset
     op
-    print v(vout) > loop_op_{$r}_{$il}.txt
+    print v(vout) v(vin) > loop_op_{$r}_{$il}.txt
     alter v.xdut.vmain ac = 1
-    ac dec 20 100 100meg
+    ac dec 20 1m 100meg
     wrdata loop_main_v_{$r}_{$il}.txt v(xdut.fbc) v(xdut.fb)
     alter v.xdut.vmain ac = 0
     alter i.xdut.imain ac = 1
-    ac dec 20 100 100meg
+    ac dec 20 1m 100meg
     wrdata loop_main_i_{$r}_{$il}.txt i(v.xdut.vmain)
     alter i.xdut.imain ac = 0
-    alter v.xdut.vlocal ac = 1
-    ac dec 20 100 100meg
-    wrdata loop_local_v_{$r}_{$il}.txt v(xdut.vcm) v(vout)
-    alter v.xdut.vlocal ac = 0
-    alter i.xdut.ilocal ac = 1
-    ac dec 20 100 100meg
-    wrdata loop_local_i_{$r}_{$il}.txt i(v.xdut.vlocal)
-    alter i.xdut.ilocal ac = 0
     tran 10n 40u
-    wrdata loop_kick_{$r}_{$il}.txt v(vout)
+    wrdata loop_kick_{$r}_{$il}.txt v(vout) v(vin)
   end
 end
 .endc

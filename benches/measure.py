@@ -30,6 +30,25 @@ def read_complex(path, nvec):
     return freq, [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(nvec)]
 
 
+# VOUT may sit up to 1 mV above VIN. A uic start has both within microvolts of 0 V for its first
+# nanoseconds, while a false state of the xhigh_po strings sits volts above.
+ABOVE_VIN = 1e-3
+
+
+def read_output(path, extra=0):
+    """Time, VOUT and any further vectors of a transient that wrote v(vout) and v(vin) first.
+
+    A run whose VOUT leaves the range from -0.1 V to VIN anywhere is in a false or broken state."""
+    t, columns = read_real(path, 2 + extra)
+    vout, vin = columns[0], columns[1]
+    outside = (vout < -0.1) | (vout > vin + ABOVE_VIN)
+    if outside.any():
+        k = int(np.argmax(outside))
+        raise MeasureError(f'{path}: VOUT {vout[k]:.3f} V against VIN {vin[k]:.3f} V at {1e6 * t[k]:.2f} us, '
+                           'outside -0.1 V to VIN')
+    return t, vout, columns[2:]
+
+
 def _read(path, ncol):
     if not os.path.isfile(path):
         raise MeasureError(f'{path}: missing')
@@ -42,6 +61,51 @@ def _read(path, ncol):
     if not np.all(np.isfinite(data)):
         raise MeasureError(f'{path}: not finite')
     return data
+
+
+def read_printed(path):
+    """name = value lines, as ngspice's print writes them."""
+    if not os.path.isfile(path):
+        raise MeasureError(f'{path}: missing')
+    values = {}
+    for line in open(path):
+        if not line.strip():
+            continue
+        key, sep, value = line.partition('=')
+        if not sep:
+            raise MeasureError(f'{path}: unreadable line {line.strip()!r}')
+        try:
+            values[key.strip()] = float(value)
+        except ValueError:
+            raise MeasureError(f'{path}: unreadable value in {line.strip()!r}') from None
+    return values
+
+
+# regulation checks
+
+REGULATION_BAND = 0.03
+
+
+def check_operating_point(path, nominal):
+    """Fails unless the operating point that an AC or noise analysis starts from regulates within 3%
+    and has VOUT between -0.1 V and VIN."""
+    values = read_printed(path)
+    for name in ('v(vout)', 'v(vin)'):
+        if name not in values or not math.isfinite(values[name]):
+            raise MeasureError(f'{path}: no {name}')
+    vout, vin = values['v(vout)'], values['v(vin)']
+    if not -0.1 <= vout <= vin + ABOVE_VIN:
+        raise MeasureError(f'{path}: operating point with VOUT {vout:.3f} V against VIN {vin:.3f} V')
+    if error_pct(vout, nominal) > 100 * REGULATION_BAND:
+        raise MeasureError(f'{path}: operating point at {vout:.3f} V, not regulating')
+
+
+def check_regulated(t, v, start, stop, nominal):
+    """Fails unless v stays within 3% of nominal over [start, stop]."""
+    worst = float(np.max(np.abs(window(t, v, start, stop) / nominal - 1)))
+    if worst > REGULATION_BAND:
+        raise MeasureError(f'not regulating between {1e6 * start:g} and {1e6 * stop:g} us '
+                           f'({100 * worst:.1f}% from {nominal:g} V)')
 
 
 # waveform figures
@@ -72,35 +136,59 @@ def deviation(t, v, base_start, edge, stop):
     return float(np.max(np.abs(window(t, v, edge, stop) - base)))
 
 
-def settle_time(t, v, edge, target, band):
-    """Time from the edge until v stays within band (relative) of target; fails if it never gets there."""
-    after = t >= edge
-    tt, vv = t[after], v[after]
+def settle_time(t, v, edge, target, band, stop=None):
+    """Time from the edge until v stays within band (relative) of target up to stop (default: the
+    end of the run); fails if it is not there at stop."""
+    stop = t[-1] if stop is None else stop
+    span = (t >= edge) & (t <= stop)
+    if span.sum() < 2:
+        raise MeasureError(f'no samples between {edge:g} and {stop:g} s')
+    tt, vv = t[span], v[span]
     outside = np.abs(vv / target - 1) > band
     if outside[-1]:
-        raise MeasureError(f'never within {100 * band:g}% of {target:g} V (ends at {vv[-1]:.4f} V)')
+        raise MeasureError(f'not within {100 * band:g}% of {target:g} V at {1e6 * stop:g} us '
+                           f'(at {vv[-1]:.4f} V)')
     if not outside.any():
         return 0.0
     last = np.nonzero(outside)[0][-1]
     return float(tt[last + 1] - edge)
 
 
-def kick_ratio(t, v, kick, stop):
-    """Next peak over the first peak of the response to a short load kick at time kick.
+def rise_time(t, x, start, final, fraction):
+    """Time from start after which x stays at or above fraction of final (both positive)."""
+    after = t >= start
+    tt, xx = t[after], x[after]
+    below = xx < fraction * final
+    if below.size == 0 or below[-1]:
+        raise MeasureError(f'below {100 * fraction:g}% of its final value at the end')
+    if not below.any():
+        return 0.0
+    last = np.nonzero(below)[0][-1]
+    return float(tt[last + 1] - start)
 
-    An output that still moves by more than 0.1 mV before the kick is ringing on its own,
-    and its ratio is 1."""
+
+def kick_ratio(t, v, kick, stop):
+    """Largest later peak of the opposite sign over the first peak of the response to a short load
+    kick at time kick.
+
+    The first peak is that of the first lobe (a run of one sign) that reaches a quarter of the
+    largest excursion, so a response that grows gives a ratio above 1. An output that still moves
+    by more than 0.1 mV before the kick is ringing on its own, and its ratio is 1."""
     try:
         base = settled_value(t, v, kick - 1e-6, kick, 1e-4)
     except MeasureError:
         return 1.0
     e = window(t, v, kick, stop) - base
-    first = int(np.argmax(np.abs(e)))
-    p1 = e[first]
-    if abs(p1) < 1e-6:
+    largest = float(np.max(np.abs(e)))
+    if largest < 1e-6:
         raise MeasureError('kick gave no response')
-    rest = -np.sign(p1) * e[first:]
-    return max(0.0, float(rest.max())) / abs(p1)
+    sign = np.sign(e)
+    lobes = np.split(e, np.nonzero(sign[1:] != sign[:-1])[0] + 1)
+    peaks = [float(lobe[np.argmax(np.abs(lobe))]) for lobe in lobes]
+    first = next(k for k, p in enumerate(peaks) if abs(p) >= 0.25 * largest)
+    p1 = peaks[first]
+    later = [-math.copysign(1, p1) * p for p in peaks[first + 1:]]
+    return max([0.0] + later) / abs(p1)
 
 
 # loop figures
@@ -114,21 +202,38 @@ def loop_gain(vx, vy, iy):
 
 
 def margins(freq, loop):
-    """Phase margin (deg), the smallest over all unity crossings, and gain margin (dB).
+    """Phase margin (deg), the smallest over all unity crossings, gain margin (dB) and the first
+    crossover frequency, interpolated in log frequency.
 
     The gain margin is the attenuation where the phase first reaches -180 degrees above the first
-    crossing; where it never does, it is the least attenuation found above the first crossing."""
+    crossing; where it never does, it is the least attenuation found above the first crossing.
+    The sign is read one decade of gain below the first crossing (20 dB, or at the lowest frequency
+    for a loop with less gain), where a negative-feedback return ratio behaves as an integrator and
+    lags by 0 to 180 degrees. A loop of the wrong sign
+    leads there, and its numbers would read as a margin of 180 degrees more, so it fails. The DC
+    phase is not used, because the load-following tail gives the loop broken at fb a slow open-loop
+    pole in the right half plane, which starts it at -180 degrees. Closed-loop stability is judged
+    by the kick rows."""
     mag = 20 * np.log10(np.abs(loop))
-    phase = np.degrees(np.unwrap(np.angle(loop)))
     if mag[0] <= 0:
         raise MeasureError('loop gain below 1 at the lowest frequency')
     cross = np.nonzero((mag[:-1] > 0) != (mag[1:] > 0))[0]
     if cross.size == 0:
         raise MeasureError('loop gain never crosses 1')
+    band = np.nonzero(mag[:cross[0] + 1] >= 20)[0]
+    k = band[-1] if band.size else 0
+    lag = math.degrees(np.angle(loop[k]))
+    if not -180 < lag < 0:
+        raise MeasureError(f'loop of the wrong sign: phase {lag:.1f} deg at {freq[k]:g} Hz')
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    phase += 360 * round((lag - phase[k]) / 360)
     pms = []
     for k in cross:
         frac = mag[k] / (mag[k] - mag[k + 1])
         pms.append(180 + phase[k] + frac * (phase[k + 1] - phase[k]))
+    k = cross[0]
+    frac = mag[k] / (mag[k] - mag[k + 1])
+    fc = 10 ** (math.log10(freq[k]) + frac * (math.log10(freq[k + 1]) - math.log10(freq[k])))
     above = np.arange(cross[0] + 1, len(freq))
     hit = above[phase[above] <= -180]
     if hit.size:
@@ -137,29 +242,7 @@ def margins(freq, loop):
         gm = -(mag[k - 1] + frac * (mag[k] - mag[k - 1]))
     else:
         gm = -float(mag[above].max())
-    return float(min(pms)), float(gm), float(freq[cross[0]])
-
-
-def local_margins(freq, loop):
-    """Margins of a loop closed through a capacitor, whose gain starts below 1 and rises.
-
-    The phase margin is 180 degrees less the phase lag, folded into -180..180, at the last
-    crossing from above 1 to below; the gain margin is the least attenuation above it where
-    the folded phase reaches 180 degrees, or else the least attenuation above it."""
-    mag = 20 * np.log10(np.abs(loop))
-    lag = np.abs(np.degrees(np.angle(loop)))
-    down = np.nonzero((mag[:-1] > 0) & (mag[1:] <= 0))[0]
-    if down.size == 0:
-        raise MeasureError('local loop gain never falls through 1')
-    k = down[-1]
-    frac = mag[k] / (mag[k] - mag[k + 1])
-    pm = 180 - (lag[k] + frac * (lag[k + 1] - lag[k]))
-    above = np.arange(k + 1, len(freq))
-    gm = -float(mag[above].max())
-    flip = above[1:][np.abs(np.diff(np.angle(loop[above]))) > np.pi]
-    if flip.size:
-        gm = -float(mag[flip[0]])
-    return float(pm), float(gm), float(freq[k])
+    return float(min(pms)), float(gm), float(fc)
 
 
 def at_frequency(freq, values, f):
@@ -184,9 +267,12 @@ LOADS = (('light', '50u'), ('full', '2m'))
 
 
 def bench_function(folder):
-    t, (v,) = read_real(f'{folder}/function.txt', 1)
+    t, v, _ = read_output(f'{folder}/function.txt')
     checks = ((55e-6, 1.8), (95e-6, 1.8), (135e-6, 1.8), (195e-6, 2.8), (235e-6, 2.8), (285e-6, 2.8))
-    errors = [error_pct(settled_value(t, v, at - 4e-6, at, 5e-3), nominal) for at, nominal in checks]
+    errors = []
+    for at, nominal in checks:
+        check_regulated(t, v, at - 4e-6, at, nominal)
+        errors.append(error_pct(settled_value(t, v, at - 4e-6, at, 5e-3), nominal))
     return {'err_max_pct': max(errors)}
 
 
@@ -194,49 +280,75 @@ def bench_dc(folder):
     """Worst error over the load ramp of the deck: 0.05 mA until 20 us, then up to 2 mA at 220 us."""
     out = {}
     for name, _, nominal in RANGES:
-        t, (v,) = read_real(f'{folder}/dc_{name}.txt', 1)
+        t, v, _ = read_output(f'{folder}/dc_{name}.txt')
         if t[-1] < 219e-6:
             raise MeasureError(f'dc_{name}: the ramp ends at {1e6 * t[-1]:.1f} us, short of 2 mA')
+        check_regulated(t, v, 15e-6, 20e-6, nominal)
         out[f'err_{name}_pct'] = max(error_pct(x, nominal) for x in window(t, v, 20e-6, t[-1]))
     return out
 
 
-def check_operating_point(path, nominal):
-    """Fails unless the operating point that an AC analysis starts from regulates within 3%."""
-    values = read_printed(path)
-    if 'v(vout)' not in values:
-        raise MeasureError(f'{path}: no v(vout)')
-    if error_pct(values['v(vout)'], nominal) > 3:
-        raise MeasureError(f'{path}: operating point at {values["v(vout)"]:.3f} V, not regulating')
-
-
 def bench_yield(folder):
-    t, (v,) = read_real(f'{folder}/yield.txt', 1)
+    t, v, _ = read_output(f'{folder}/yield.txt')
+    check_regulated(t, v, t[-1] - 2e-6, t[-1], 2.8)
     return {'err_hi_pct': error_pct(settled_value(t, v, t[-1] - 2e-6, t[-1], 1e-3), 2.8)}
 
 
 def bench_load_step(folder):
     out = {}
-    for name, _, _ in RANGES:
-        t, (v,) = read_real(f'{folder}/load_step_{name}.txt', 1)
+    for name, _, nominal in RANGES:
+        t, v, _ = read_output(f'{folder}/load_step_{name}.txt')
+        check_regulated(t, v, 15e-6, 20e-6, nominal)
+        check_regulated(t, v, 75e-6, 80e-6, nominal)
         out[f'dev_{name}_up_mv'] = 1e3 * deviation(t, v, 15e-6, 20e-6, 80e-6)
         out[f'dev_{name}_down_mv'] = 1e3 * deviation(t, v, 75e-6, 80e-6, t[-1])
     return out
 
 
+def bench_fast_step(folder):
+    """Load up at 20 us and down at 60 us, 1 us edges: extremes, and the time to stay within 1%."""
+    out = {}
+    for name, _, nominal in RANGES:
+        t, v, _ = read_output(f'{folder}/fast_step_{name}.txt')
+        for step, edge, stop in (('up', 20e-6, 60e-6), ('down', 60e-6, t[-1])):
+            check_regulated(t, v, edge - 5e-6, edge, nominal)
+            part = window(t, v, edge, stop)
+            out[f'min_{name}_{step}_v'] = float(part.min())
+            out[f'max_{name}_{step}_v'] = float(part.max())
+            out[f'settle_{name}_{step}_us'] = 1e6 * settle_time(t, v, edge, nominal, 0.01, stop)
+    return out
+
+
 def bench_range_step(folder):
-    t, (v,) = read_real(f'{folder}/range_step.txt', 1)
+    t, v, _ = read_output(f'{folder}/range_step.txt')
+    check_regulated(t, v, 5e-6, 10e-6, 1.8)
     settled_value(t, v, 5e-6, 10e-6, 5e-3)
     after = window(t, v, 10e-6, t[-1])
     return {'settle_us': 1e6 * settle_time(t, v, 10e-6, 2.8, 0.01), 'peak_v': float(after.max())}
 
 
+def bench_range_change(folder):
+    """Light load: 2.8 to 1.8 V at 10 us. Full load: 1.8 to 2.8 V at 10 us, back at 40 us."""
+    out = {}
+    t, v, _ = read_output(f'{folder}/range_change_light.txt')
+    check_regulated(t, v, 5e-6, 10e-6, 2.8)
+    out['settle_down_light_us'] = 1e6 * settle_time(t, v, 10e-6, 1.8, 0.01)
+    out['min_down_light_v'] = float(window(t, v, 10e-6, t[-1]).min())
+    t, v, _ = read_output(f'{folder}/range_change_full.txt')
+    check_regulated(t, v, 5e-6, 10e-6, 1.8)
+    out['settle_up_full_us'] = 1e6 * settle_time(t, v, 10e-6, 2.8, 0.01, 40e-6)
+    out['peak_up_full_v'] = float(window(t, v, 10e-6, 40e-6).max())
+    check_regulated(t, v, 35e-6, 40e-6, 2.8)
+    out['settle_down_full_us'] = 1e6 * settle_time(t, v, 40e-6, 1.8, 0.01)
+    out['min_down_full_v'] = float(window(t, v, 40e-6, t[-1]).min())
+    return out
+
+
 def bench_iq(folder):
     currents = []
     for name, _, nominal in RANGES:
-        t, (v, ivin, ivddl) = read_real(f'{folder}/iq_{name}.txt', 3)
-        if error_pct(settled_value(t, v, t[-1] - 5e-6, t[-1], 5e-3), nominal) > 5:
-            raise MeasureError(f'iq_{name}: output not regulating')
+        t, v, (ivin, ivddl) = read_output(f'{folder}/iq_{name}.txt', 2)
+        check_regulated(t, v, t[-1] - 5e-6, t[-1], nominal)
         supply = -(ivin + ivddl)
         currents.append(float(window(t, supply, t[-1] - 5e-6, t[-1]).mean()))
     return {'iq_ua': 1e6 * max(currents)}
@@ -245,7 +357,8 @@ def bench_iq(folder):
 def bench_startup(folder):
     out = {}
     for name, _, nominal in RANGES:
-        t, (v,) = read_real(f'{folder}/startup_{name}.txt', 1)
+        t, v, _ = read_output(f'{folder}/startup_{name}.txt')
+        check_regulated(t, v, t[-1] - 2e-6, t[-1], nominal)
         out[f'err_{name}_pct'] = error_pct(settled_value(t, v, t[-1] - 2e-6, t[-1], 2e-3), nominal)
     return out
 
@@ -262,32 +375,37 @@ def bench_psrr(folder):
 
 
 def bench_loop(folder):
-    """Kick ratios, then margins of both loops; a figure that can't be had is left out and noted."""
+    """Kick ratios, then margins of the main loop; a margin that can't be had is left out and noted."""
     out = {}
     for name, r, nominal in RANGES:
         for load, il in LOADS:
             point = f'{name}_{load}'
             check_operating_point(f'{folder}/loop_op_{r}_{il}.txt', nominal)
-            t, (v,) = read_real(f'{folder}/loop_kick_{r}_{il}.txt', 1)
-            ratio = kick_ratio(t, v, 20e-6, t[-1])
+            t, v, _ = read_output(f'{folder}/loop_kick_{r}_{il}.txt')
+            try:
+                check_regulated(t, v, 19e-6, 20e-6, nominal)
+                ratio = kick_ratio(t, v, 20e-6, t[-1])
+            except MeasureError as err:
+                # An output that oscillates or sits off its value before the kick is no stable
+                # regulator, so its kick fails with the ratio of a ring that does not decay.
+                print(f'{point}: {err}, kick ratio set to 1')
+                ratio = 1.0
             out[f'kick_{point}_ratio'] = ratio
-            for part, measure_margins in (('main', margins), ('local', local_margins)):
-                f, (vx, vy) = read_complex(f'{folder}/loop_{part}_v_{r}_{il}.txt', 2)
-                fi, (ivs,) = read_complex(f'{folder}/loop_{part}_i_{r}_{il}.txt', 1)
-                if not np.allclose(f, fi):
-                    raise MeasureError(f'loop {part} {point}: sweeps differ')
-                if part == 'main' and ratio > 0.3:
-                    print(f'{point}: pm and gm withheld, the kick decays only to {ratio:.2f}')
-                    continue
-                try:
-                    pm, gm, fc = measure_margins(f, loop_gain(vx, vy, -ivs))
-                except MeasureError as err:
-                    print(f'{point} {part} loop: {err}')
-                    continue
-                prefix = '' if part == 'main' else 'local_'
-                out[f'{prefix}pm_{point}_deg'] = pm
-                out[f'{prefix}gm_{point}_db'] = gm
-                out[f'{prefix}fc_{point}_khz'] = fc / 1e3
+            f, (vx, vy) = read_complex(f'{folder}/loop_main_v_{r}_{il}.txt', 2)
+            fi, (ivs,) = read_complex(f'{folder}/loop_main_i_{r}_{il}.txt', 1)
+            if not np.allclose(f, fi):
+                raise MeasureError(f'loop {point}: sweeps differ')
+            if ratio > 0.3:
+                print(f'{point}: pm and gm withheld, the kick decays only to {ratio:.2f}')
+                continue
+            try:
+                pm, gm, fc = margins(f, loop_gain(vx, vy, -ivs))
+            except MeasureError as err:
+                print(f'{point}: {err}')
+                continue
+            out[f'pm_{point}_deg'] = pm
+            out[f'gm_{point}_db'] = gm
+            out[f'fc_{point}_khz'] = fc / 1e3
     return out
 
 
@@ -318,21 +436,6 @@ def bench_noise(folder):
     return out
 
 
-def read_printed(path):
-    """name = value lines, as ngspice's print writes them."""
-    if not os.path.isfile(path):
-        raise MeasureError(f'{path}: missing')
-    values = {}
-    for line in open(path):
-        if not line.strip():
-            continue
-        key, sep, value = line.partition('=')
-        if not sep:
-            raise MeasureError(f'{path}: unreadable line {line.strip()!r}')
-        values[key.strip()] = float(value)
-    return values
-
-
 def _devices(path):
     values = read_printed(path)
     if 'onoise_total' not in values:
@@ -342,26 +445,31 @@ def _devices(path):
 
 def bench_powerup(folder):
     out = {}
-    for name, r, _ in RANGES:
+    for name, r, nominal in RANGES:
         for ramp in ('10u', '100u'):
-            t, (v,) = read_real(f'{folder}/powerup_{r}_{ramp}.txt', 1)
+            t, v, _ = read_output(f'{folder}/powerup_{r}_{ramp}.txt')
+            check_regulated(t, v, t[-1] - 5e-6, t[-1], nominal)
             out[f'peak_{name}_{ramp}_v'] = float(v.max())
     return out
 
 
 def bench_defaults(folder):
-    peaks = []
-    for case in (1, 2, 3):
-        t, (v,) = read_real(f'{folder}/defaults_{case}.txt', 1)
-        peaks.append((t, v))
-    t2, v2 = peaks[1]
-    return {'vddl0_peak_v': float(peaks[0][1].max()),
+    """Case 1 and 3 come up in the 1.8 V range; case 2 runs at 2.8 V until VDDL falls at 60 us."""
+    runs = [read_output(f'{folder}/defaults_{case}.txt')[:2] for case in (1, 2, 3)]
+    for t, v in runs:
+        check_regulated(t, v, t[-1] - 5e-6, t[-1], 1.8)
+    t2, v2 = runs[1]
+    check_regulated(t2, v2, 55e-6, 60e-6, 2.8)
+    return {'vddl0_peak_v': float(runs[0][1].max()),
             'vddl_fall_end_v': settled_value(t2, v2, t2[-1] - 5e-6, t2[-1], 5e-3),
-            'open_peak_v': float(peaks[2][1].max())}
+            'open_peak_v': float(runs[2][1].max())}
 
 
 def bench_glitch(folder):
-    t, (v,) = read_real(f'{folder}/glitch.txt', 1)
+    """RANGE pulses at 10, 30, 50 and 70 us."""
+    t, v, _ = read_output(f'{folder}/glitch.txt')
+    for pulse in (10e-6, 30e-6, 50e-6, 70e-6):
+        check_regulated(t, v, pulse - 5e-6, pulse, 1.8)
     return {'peak_v': float(window(t, v, 5e-6, t[-1]).max())}
 
 
@@ -369,6 +477,23 @@ def bench_bias(folder):
     t, (ip, inn) = read_real(f'{folder}/bias.txt', 2)
     return {'unit_p_ua': 1e6 * abs(settled_value(t, ip, t[-1] - 5e-6, t[-1], 5e-9)),
             'unit_n_ua': 1e6 * abs(settled_value(t, inn, t[-1] - 5e-6, t[-1], 5e-9))}
+
+
+def bench_bias_start(folder):
+    """VIN up from 1 to 2 us from an all-zero state: time for each unit current to stay above 90%
+    of its final value, the later of the two ranges, and the output error at the end."""
+    out = {'unit_p_rise_us': 0.0, 'unit_n_rise_us': 0.0}
+    for name, _, nominal in RANGES:
+        t, v, (ip, inn) = read_output(f'{folder}/bias_start_{name}.txt', 2)
+        check_regulated(t, v, t[-1] - 2e-6, t[-1], nominal)
+        for unit, current in (('p', ip), ('n', inn)):
+            final = abs(settled_value(t, current, t[-1] - 5e-6, t[-1], 5e-9))
+            if final < 0.1e-6:
+                raise MeasureError(f'bias_start_{name}: {unit} unit current {1e9 * final:.1f} nA at the end')
+            rise = 1e6 * rise_time(t, np.abs(current), 1e-6, final, 0.9)
+            out[f'unit_{unit}_rise_us'] = max(out[f'unit_{unit}_rise_us'], rise)
+        out[f'err_{name}_pct'] = error_pct(settled_value(t, v, t[-1] - 2e-6, t[-1], 2e-3), nominal)
+    return out
 
 
 BENCHES = {name[6:]: fn for name, fn in globals().items() if name.startswith('bench_')}

@@ -1,4 +1,4 @@
-* operating-point start for the xhigh_po strings (divider taps and the VIN tap of the hold)
+* operating-point start for the divider's xhigh_po string and the VIN tap string of the hold
 * The kit's xhigh_po body has a voltage coefficient that turns its resistance negative far from
 * any real bias, and ngspice can settle there with VOUT near 5 V. Starting every node of both
 * strings near its real value keeps Newton away from that region. The core nodes are set too,

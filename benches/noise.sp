@@ -1,6 +1,7 @@
 * noise: output noise at 2 mA, both ranges, noiseless reference
 
 .include ../netlist/orr_dual_range_ldo.spice
+.include load.inc
 .param rsel=0
 
 vvin vin0 0 {vdd}
@@ -15,13 +16,14 @@ rrng rng0 rng 1k
 xdut vin vddl 0 vref rng vout orr_dual_range_ldo
 
 .include nodeset_ip.inc
-iload vout 0 2m
+vload lctl 0 2m
+xload vout 0 lctl sink_load
 
 * KLU breaks .noise, so the default solver is kept.
 .control
 set num_threads=1
 op
-print v(vout) > noise_op_lo.txt
+print v(vout) v(vin) > noise_op_lo.txt
 noise v(vout) vref dec 20 10 100k 1
 setplot noise1
 wrdata noise_lo.txt onoise_spectrum
@@ -30,7 +32,7 @@ print all > noise_lo_devices.txt
 alterparam rsel=1
 reset
 op
-print v(vout) > noise_op_hi.txt
+print v(vout) v(vin) > noise_op_hi.txt
 noise v(vout) vref dec 20 10 100k 1
 setplot noise3
 wrdata noise_hi.txt onoise_spectrum

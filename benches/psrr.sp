@@ -1,6 +1,7 @@
 * psrr: VIN to VOUT at 2 mA, both ranges
 
 .include ../netlist/orr_dual_range_ldo.spice
+.include load.inc
 .param rsel=0
 
 vvin vin0 0 dc {vdd} ac 1
@@ -15,18 +16,19 @@ rrng rng0 rng 1k
 xdut vin vddl 0 vref rng vout orr_dual_range_ldo
 
 .include nodeset_ip.inc
-iload vout 0 2m
+vload lctl 0 2m
+xload vout 0 lctl sink_load
 
 .control
 set num_threads=1
 op
-print v(vout) > psrr_op_lo.txt
+print v(vout) v(vin) > psrr_op_lo.txt
 ac dec 20 100 10meg
 wrdata psrr_lo.txt v(vout) v(vin)
 alterparam rsel=1
 reset
 op
-print v(vout) > psrr_op_hi.txt
+print v(vout) v(vin) > psrr_op_hi.txt
 ac dec 20 100 10meg
 wrdata psrr_hi.txt v(vout) v(vin)
 .endc

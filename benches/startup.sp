@@ -1,6 +1,7 @@
 * startup: VIN ramp from 0 V in 10 us, both ranges
 
 .include ../netlist/orr_dual_range_ldo.spice
+.include load.inc
 .param rsel=0
 
 vvin vin0 0 pwl(0 0 10u {vdd})
@@ -13,15 +14,19 @@ vrng rng0 0 {vddl*rsel}
 rrng rng0 rng 1k
 
 xdut vin vddl 0 vref rng vout orr_dual_range_ldo
-iload vout 0 50u
+vload lctl 0 50u
+xload vout 0 lctl sink_load
 
+* The run starts from 0 V with uic: an operating point at VIN = 0 can land on a false state
+* of the xhigh_po strings with VOUT above VIN.
 .control
 set num_threads=1
-tran 20n 50u
-wrdata startup_lo.txt v(vout)
+save v(vout) v(vin)
+tran 20n 50u uic
+wrdata startup_lo.txt v(vout) v(vin)
 alterparam rsel=1
 reset
-tran 20n 50u
-wrdata startup_hi.txt v(vout)
+tran 20n 50u uic
+wrdata startup_hi.txt v(vout) v(vin)
 .endc
 .end

@@ -1,6 +1,7 @@
 * yield: 2.8 V range at 2 mA, one mismatch sample
 
 .include ../netlist/orr_dual_range_ldo.spice
+.include load.inc
 
 vvin vin0 0 pwl(0 0 5u {vdd})
 rvin vin0 vin 1
@@ -12,13 +13,15 @@ vrng rng0 0 {vddl}
 rrng rng0 rng 1k
 
 xdut vin vddl 0 vref rng vout orr_dual_range_ldo
-iload vout 0 2m
+vload lctl 0 2m
+xload vout 0 lctl sink_load
 
 * The run starts from 0 V with uic: with mismatch, the operating point of the xhigh_po
 * divider can fail to converge, and a start from a ramp needs none.
 .control
 set num_threads=1
+save v(vout) v(vin)
 tran 20n 40u uic
-wrdata yield.txt v(vout)
+wrdata yield.txt v(vout) v(vin)
 .endc
 .end

@@ -116,3 +116,90 @@ The kit builds the res_xhigh_po body as a behavioural resistor, which ngspice gi
 and no temperature coefficient. The noise bench adds the string's 4kT Rth at fb, taken to VOUT by
 1/beta, and prints that estimate apart. With the coefficient put back by hand, the fb pole at ss_cold
 falls from 8.5 to about 7.1 to 7.6 MHz in the 2.8 V range.
+
+Outer local loop at 2 mA in the 2.8 V range
+-------------------------------------------
+The first cut rang near 8 MHz after a 1 uA kick at 2 mA in the 2.8 V range (next peak 0.27 of the first
+at ff, -20 C, 3.6 V). With Cm2 at 1.6 pF the outer local loop crosses over at gm3 Cm1 / (Cm2 CL), about
+9 MHz at full load, which is where the amplifier's mirror pole sat (W=4 L=8 devices, about 0.2 pF on d for
+17 uS). Shortening the mirror and the second-stage units to L=4 (W=2, the same density as before) moved
+that pole up and brought the ratio to 0.12. More injection conductance made it worse, not better: with the
+common-gate devices in weak inversion (W=40 L=0.5) the ratio rose to 0.46, because the buffer's input
+pole g_inj / Cm1 had been rolling the local loop off above its crossover. The buffer now has two units
+(10 uA) instead of four, which lowers g_inj to about 0.17 mS and saves 10 uA. These runs were scratch
+decks of the whole regulator with the load of benches/load.inc.
+
+Light-load margin against PSRR
+------------------------------
+With a fixed tail, the kick ratio at 0.05 mA and PSRR at 10 kHz pull against each other. PSRR at 10 kHz
+follows gm1 / Cm2, while the light-load damping needs the crossover beta gm1 / Cm1 well below
+gm3 Cm1 / (Cm2 CL) at 0.05 mA. Tails of 4 to 6.5 uA gave either ratios of 0.2 to 0.21 or PSRR of 31 to 33 dB
+at ss, 85 C, 3.3 V, never both. The tail now follows the load. A copy of the pass device on v2 (W=2 L=0.5,
+about 1/76 of the pass current) adds to a fixed tail of about 1.5 uA, so gm1 is low at 0.05 mA and high at
+2 mA, where the PSRR row sits. The same scratch runs then gave light-load ratios of 0.17 and 35.7 dB.
+
+Load-following tail latches the loop
+------------------------------------
+With the copy wired straight into the tail, a downward range change at 2 mA collapsed VOUT to 0 V and
+then drove it to 3.5 V (ss and ff, -20 C). While VOUT is low the pair is steered to the fb side, so more
+tail current raises v1, lowers v2 and turns the copy on harder. That is positive feedback, and the pass
+device ended up fully on. A pbias source of about 10 uA (W=24 L=4) now sits in series with the copy and
+caps the added current, and the same case settles in 3 to 5 us with no overshoot. A filter on the copy's
+gate (1 Mohm, 4 pF) was tried first. It fixed the range change but let a 1 us load step pull VOUT to 1.09 V,
+because the tail then lags the load, so it was dropped.
+
+The loop broken at fb starts at -180 degrees
+--------------------------------------------
+The same feedback leaves a slow pole in the right half plane when the loop is broken at fb. Through the
+channel-length modulation of the mirror, more tail current always adds a little current into v1, and the
+path v1, v2, copy, tail has enough gain to close around that. The return ratio then reads -180 degrees at
+DC and rises to -90 degrees above about 100 Hz, with 61 to 79 dB of gain. Resizing the mirror against the
+second stage did not change the sign. The closed loop is stable, because the plot encircles -1 once
+counterclockwise, which the one unstable open-loop pole requires, and every kick decays. The margin
+measurement therefore reads the sign of the loop at 20 dB of gain below the crossover instead of at the
+lowest frequency, and the loop bench sweeps from 1 mHz.
+
+Slewing on 1 us load edges
+--------------------------
+A 0.05 to 2 mA step with a 1 us edge pulled the 1.8 V output to 0.02 V and then threw it to 2.93 V
+(ss, -20 C). The pass gate can only fall as fast as the tail current moves v1 through Cm2, about 0.6 V/us,
+and the first stage's mirror cannot add more than its own bias to v1. On the recovery the Cm1 path pulled
+v1 to 0.2 V faster than the second stage could lift v2, so Cm2 dragged the pass gate fully on. A 1 us
+release overshot 1.98 V at every corner for the same reason in the other direction. Cm2 in the 1.8 V range
+is now 3.8 pF instead of 8 pF, the load-following tail speeds the turn-on, and a window comparator
+(ldo_clamp) acts only when fb is more than about 12 mV from VREF. Above the window it sinks VOUT with an
+NMOS and pulls v1 down with it, below the window it pushes up to 6 uA into v1.
+
+Push of the window overshoots after power-up
+--------------------------------------------
+With the push free to act, a 10 us VIN ramp peaked at 2.61 V in the 1.8 V range and 3.26 V in the 2.8 V
+range (tt, -20 C). After the VIN-ready hold lets go, VOUT is still well below its target, so the push
+drives the pass device fully on just as the Cm1 slew brings VOUT up. The push is now held off during the
+hold and by a copy of a tenth of the mirror diode current, which is high while VOUT rises fast. The peaks
+dropped to 1.80 V and 2.96 V (signoff run of the models configuration, worst at tt, -20 C).
+
+Wind-up on the downward range change
+------------------------------------
+From 2.8 to 1.8 V at 0.05 mA the output undershot to 1.17 to 1.29 V. The fb tap jumps to 1.86 V, v1
+winds down and v2 up to VIN while the 54 uA of load and divider discharge 400 pF at 0.14 V/us. When fb
+comes back through VREF, v1 needs about 3 us to climb back to the second stage's threshold and v2 another
+2 us to come down, and VOUT falls meanwhile. Charge from the switched plates and the order of the tap and
+capacitor switches were checked and are not the cause. The sink of the window comparator now discharges
+VOUT at up to about 1 mA, so the loop never stays saturated for long and the undershoot is gone.
+
+Ideal loads below ground
+------------------------
+Every bench used to load VOUT with an ideal current source, which kept drawing while the pass device was
+held off at power-up and pulled VOUT to -1.84 V (startup, ss_cold, -20 C). The benches now use the sink of
+benches/load.inc, which lets go of VOUT near 0 V as a transistor does, and every run fails when VOUT leaves
+the range from -0.1 V to VIN.
+
+False state of the VIN tap string in a transient
+------------------------------------------------
+One mismatch run of the yield bench (ss, -20 C, 5 us VIN ramp) ended with VOUT at 0 V. The VIN tap
+string of the VIN-ready comparator, 19 xhigh_po units, had fallen into the model's false state during the
+ramp, with the tap at -858 V, so the comparator never let go of the hold. The run depends on ngspice's
+compatibility mode, which is why it passed in a plain ngspice session and failed under signoff. The string
+is now 19 res_high_po units of 0.35 by 100 um (about 2 Mohm, 1.6 uA at 3.3 V, 1 uA more than before), the
+same fix as the deglitch resistor's. The 80 runs of the yield set then regulate, worst 1.19% (signoff sim
+of the yield bench, ss_cold).

@@ -19,23 +19,28 @@ row or run that covers it. Rows are named as in ``signoff/orr_dual_range_ldo.tom
      - Cm1 returned through the amplifier's own mirror node (60 to 100 uS) lets the outer local loop ring
        or oscillate near 6 MHz at 2 mA in the 1.8 V range.
      - serious
-     - Cm1 returns through an inverting common-gate buffer of 20 uA (about 0.3 mS) into the mirror's diode
-       node. Cm2 is 8 pF in the 1.8 V range and Rz 20 kohm, so the local loop crosses over near 2 to 3 MHz.
-     - loop bench: local loop margin printed at each point, rows kick_lo_full and kick_hi_full at every
-       corner, both VIN ends and both temperature ends.
+     - Cm1 returns through an inverting common-gate buffer into the mirror's diode node. The first cut
+       used four 5 uA units (about 0.3 mS), and its local loop crossed over at 4.5 to 5 MHz in the 2.8 V
+       range at 2 mA, not at the 2 to 3 MHz this record first gave. The buffer now has two units (about
+       0.17 mS), the mirror and second stage are L=4, and Cm2 is 2 pF in the 2.8 V range, which brought
+       the kick at 2 mA down from 0.27 to 0.14 (see R16).
+     - kick_lo_full and kick_hi_full at every corner, both VIN ends and both temperature ends.
    * - R2
      - A probe at fb alone shows 90 degrees on a regulator that oscillates through its local loop.
      - serious
      - pm and gm are printed only when a 1 uA, 20 ns load kick at the same point decays to 0.3 of its
-       first peak or less. The local loop's own margin is printed beside them.
+       first peak or less, and the kick rows themselves hold it to 0.2. No margin is read on the local
+       loop (see R16).
      - pm_* and gm_* rows, kick_* rows; planted fault ``tests/faults/cm1_to_v1.patch``.
    * - R3
      - A pass device of 1 to 2 mm raises gm3 to 13 to 20 mS and the gate to 3 pF.
      - serious
-     - 16 segments of 9.5 um at L 0.5 um (152 um). It carries 2.77 mA at the dropout point (ss, 85 C,
-       VIN 3.1 V, VSD 0.24 V, VSG 2.4 V), and gm3 stays at or below 7.9 mS (block simulations of the
-       ldo_pass schematic at tt, ss and ff).
-     - yield_low_vin and vout_hi_error at VIN 3.1 V; kick_lo_full.
+     - 16 segments of 9.5 um at L 0.5 um (152 um). Alone, with its wire loads, it carries 2.77 mA at the
+       dropout point (VSD 0.24 V, VSG 2.4 V) at ss and 85 C, the lowest of the three corners, and
+       2.76 mA at the sf crossing at 85 C. gm at 2 mA is at most 7.66 mS (ff, -20 C, VIN 3.6 V, VOUT 1.8 V), and the gate is
+       0.27 pF at dropout (signoff sim of the pass bench at tt, ss_cold and ff_hot, and make crossings).
+     - pass bench: rows pass_dropout, pass_gm_lo, pass_gm_hi and pass_gate at every corner and both
+       temperature ends; yield_low_vin and vout_hi_error at VIN 3.1 V; kick_lo_full.
    * - R4
      - An xhigh_po beta multiplier moves the bias 0.5 to 2.3 times over the corners.
      - serious
@@ -46,10 +51,14 @@ row or run that covers it. Rows are named as in ``signoff/orr_dual_range_ldo.tom
    * - R5
      - Wide divider units for a 0.1% ratio budget pull the fb pole down to 3.8 MHz.
      - serious
-     - 21 units of res_xhigh_po 2.85 um by 28 um. The fb pole is 8.5 to 9.7 MHz at ss_cold (7.1 to 7.6 MHz
-       with the temperature coefficient ngspice drops put back by hand); ratio sigma 0.07 to 0.11% (block
-       simulations of the ldo_divider schematic, 40 seeds at tt).
-     - yield_low_vin; loop bench at ss_cold.
+     - 21 units of res_xhigh_po 2.85 um by 28 um. With the wire loads and the error amplifier as load, the
+       fb pole is lowest at ss_cold, -20 C in the 2.8 V range: 7.88 MHz as ngspice gives it and 7.06 MHz
+       with the body temperature coefficient that ngspice drops put back (8.97 and 8.04 MHz in the 1.8 V
+       range). The ratio error sigma is 0.068% in the 1.8 V range and 0.098% in the 2.8 V range over 40
+       mismatch runs (signoff sim of the divider bench at tt, ss_cold and ff_hot).
+     - divider bench: rows divider_pole_lo and divider_pole_hi (coefficient restored) at both temperature
+       ends, divider_sigma_lo and divider_sigma_hi over 40 runs, at every corner; yield_low_vin; loop
+       bench at ss_cold.
    * - R6
      - In the 2.8 V range, v1 winds up while the loop is in dropout during power-up and VOUT overshoots
        3.0 V.
@@ -67,10 +76,13 @@ row or run that covers it. Rows are named as in ``signoff/orr_dual_range_ldo.tom
    * - R8
      - The corners never run the level shifter at VIN 3.6 V with VDDL 1.62 V at -20 C.
      - serious
-     - The latch's NMOS to PMOS current ratio is 10 or more there (block simulations of the
-       ldo_level_shifter schematic at ss, and 8.1 at fs).
-     - range_settle and range_peak at every combination of VIN 3.1 and 3.6 V, VDDL 1.62 and 1.98 V,
-       -20 and 85 C.
+     - The latch's NMOS to PMOS current ratio, with the switching node held at VIN/2, is lowest at that
+       point: 10.3 toward range 1 at ss_cold and 8.1 at fs (slow NMOS and fast PMOS in the kit's naming),
+       and at least 13.8 toward range 0 (signoff sim of the latch bench at tt, ss_cold and ff_hot, and
+       make crossings).
+     - latch bench: rows latch_ratio_set and latch_ratio_clear at every combination of VIN 3.1 and 3.6 V,
+       VDDL 1.62 and 1.98 V, -20 and 85 C, at every corner and at the sf and fs crossings; range_settle
+       and range_peak at the same combinations.
    * - R9
      - Benches that drive RANGE from a fixed 1.8 V overstate the latch's pull-down current.
      - minor
@@ -84,9 +96,14 @@ row or run that covers it. Rows are named as in ``signoff/orr_dual_range_ldo.tom
    * - R11
      - A 200 ns RANGE pulse lifts the 1.8 V output to 2.16 V for 1.3 us.
      - minor
-     - An RC and Schmitt deglitch of 2.1 to 3.1 us in the VIN domain rejects pulses of 1 us and shorter
-       (block simulations of the ldo_level_shifter schematic at the three corners and the crossings).
-     - glitch bench: row range_glitch (50 ns, 100 ns, 300 ns and 1 us pulses).
+     - An RC and Schmitt deglitch in the VIN domain (0.72 Mohm with 3 pF). With the divider gates and the
+       compensation switches as load, the delay from RANGE to range_h is 1.78 to 3.17 us rising and 1.65
+       to 2.67 us falling over the three corners, and 1.74 to 3.23 us and 1.53 to 2.86 us at the
+       crossings. A 1 us RANGE pulse leaves range_hb at VIN everywhere (signoff sim of the deglitch bench
+       at tt, ss_cold and ff_hot, and make crossings).
+     - deglitch bench: rows deglitch_rise, deglitch_fall (1.5 to 4 us) and deglitch_pulse at every
+       corner, both VIN ends and both temperature ends; glitch bench: row range_glitch (50 ns, 100 ns,
+       300 ns and 1 us pulses).
    * - R12
      - Fully-on nfet_g5v0d10v5 switches get negative thermal noise from the kit, so .noise reads low or
        NaN.
@@ -99,14 +116,134 @@ row or run that covers it. Rows are named as in ``signoff/orr_dual_range_ldo.tom
      - With the plan's gm1 of 25 uS and g_inj of 0.4 mS the main loop has about 51 degrees at typical in
        the 1.8 V range at 0.05 mA, and about 45 degrees with a 1.5 times higher crossover.
      - serious
-     - gm1 is 17 uS and Cm1 7 pF in the 1.8 V range, so the crossover is near 160 to 180 kHz. The
-       signoff run gives 55.8 degrees at worst (ff_hot, 85 C, 3.6 V) and a kick ratio of 0.27.
+     - The first cut set gm1 to 17 uS with Cm1 at 7 pF and reached 55.8 degrees and a kick ratio of 0.27.
+       The tail now follows the load, so gm1 is about 9 uS at 0.05 mA and the crossover near 170 kHz.
+       The signoff run of the models configuration gives at least 70.5 degrees and a kick ratio of 0.18
+       at worst in the 1.8 V range at 0.05 mA.
      - pm_lo_light and gm_lo_light at every corner; kick_lo_light.
    * - R14
      - A model defined only by small-signal parameters pulls VOUT from 2.8 to 1.8 V in about 1 us, where
        the transistors take about 7 us (no sink in the pass device, deglitch, tail limit).
      - serious
-     - The model is not built yet. Its description carries the tail-current limit, the source-only pass
-       current, the deglitch time, the VIN-ready hold and the VDDL default, and its range-change times in
+     - The model is not built yet. Its description carries the tail-current limit and the
+       load-following tail, the output window of ldo_clamp, the source-only pass current, the deglitch time, the VIN-ready hold and the VDDL default, and its range-change times in
        both directions are to be compared with the transistors.
      - listed on the pending list until the model exists.
+
+Review of the first cut
+-----------------------
+
+The first cut was read as netlists and waveforms, and its benches were re-run at the corners with a few
+more cases. These findings continue the numbering above. Figures after a fix come from the signoff run of
+the models configuration on the schematic netlists with estimated wire loads, unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R15
+     - Ideal current-source loads drag VOUT below ground during power-up: startup_hi at ss_cold, -20 C
+       reached -1.84 V, a yield sample -2.42 V.
+     - serious
+     - Every bench loads VOUT through the sink of benches/load.inc, which lets go near 0 V. Every
+       transient fails when VOUT leaves -0.1 V to VIN, and every AC or noise run when its operating point
+       does.
+     - every bench; measurement tests of the range check.
+   * - R16
+     - The outer local loop is nearly unstable in the 2.8 V range at 2 mA (kick 0.27 at ff_hot, -20 C,
+       3.6 V, ringing near 8 MHz), and the local margins that the loop bench printed were not margins.
+     - serious
+     - Mirror and second stage at L=4, buffer of two units, Cm2 2 pF and Rz 33 kohm in the 2.8 V range
+       (see the design notes). Every kick is now at most 0.19 (2.8 V range, 0.05 mA, ff_hot, 85 C,
+       3.1 V). The local margins are no longer printed, and the kick rows judge the local loop in closed
+       loop, with a known-answer test on a loop whose open loop has an unstable pair.
+     - kick_* rows at 0.2, every corner, both VIN and both temperature ends.
+   * - R17
+     - PSRR at 10 kHz had 1 dB of margin (31.05 dB at ss_cold, 85 C).
+     - serious
+     - The load-following tail raises gm1 at 2 mA, where the row sits. 35.0 dB at worst (ss_cold, 85 C,
+       3.3 V). The extracted core will take part of that margin.
+     - psrr_10k at every corner; the extracted re-simulation once the core is drawn.
+   * - R18
+     - Load steps with 1 us edges break the 1.8 V range: 0.05 to 2 mA at ss_cold, -20 C went to 1.05 V,
+       2.93 V and 0.04 V, and a 1 us release peaked at 2.04 to 2.16 V at every corner.
+     - serious
+     - Cm2 is 4 pF in the 1.8 V range, the tail follows the load, and ldo_clamp sinks VOUT and pushes v1
+       outside a window around VREF. The lowest output is 1.633 V (ss_cold, 85 C), 13 mV inside the row,
+       and the highest 1.91 V. See also R24.
+     - fast_step rows, both ranges, both directions, every corner and both temperature ends.
+   * - R19
+     - A downward range change at 0.05 mA undershot to 1.17 to 1.29 V and settled in 13 to 19 us.
+     - serious
+     - The cause is wind-up of v1 and v2 while the load discharges 400 pF (see the design notes). The
+       sink of ldo_clamp keeps the loop out of saturation. The lowest output is 1.71 V and the settling
+       time at most 7.9 us at 0.05 mA. At 2 mA the lowest output is 1.75 V.
+     - range_down_* and range_up_full_* rows, every corner and both temperature ends.
+   * - R20
+     - Most nets had no estimated wire load (only fb, q, qb, v2 and VOUT had one).
+     - serious
+     - Every net of every leaf now carries one, by the rule in doc/verification.rst. The core's estimates
+       go once it is drawn.
+     - every row.
+   * - R21
+     - Operating points could land above VIN (4.31 V at ff_hot, -20 C from the nodeset include), and
+       bias nodesets could hide a dead start.
+     - serious
+     - Every figure is taken from a run that regulates within 3% before its event, and a state above VIN
+       fails the run. The bias_start bench switches VIN on from an all-zero state with no nodesets.
+     - every bench; bias_start rows at every corner and both temperature ends.
+   * - R22
+     - margins() accepted a loop of the wrong sign (223.3 degrees for a loop of 43.3).
+     - minor
+     - A loop of the wrong sign fails, read at 20 dB of gain below the crossover because the loop
+       broken at fb now starts at -180 degrees (see the design notes). The crossover is interpolated.
+     - measurement tests, both signs, and a loop with a slow right-half-plane pole.
+   * - R23
+     - R1 gave a local crossover of 2 to 3 MHz against the 4.5 to 5 MHz of the runs. R3, R5, R8 and R11
+       cited block runs that no bench held, and R8 named the wrong corner.
+     - minor
+     - R1 is corrected. R3, R5, R8 and R11 now cite the block benches of benches/blocks, which run in CI.
+       At the kit's fs corner the latch's ratio is 8.1 against 13.9 at sf, so fs is the hard corner and
+       R8 keeps it.
+     - pass, divider, latch and deglitch rows.
+
+Review of the core change
+-------------------------
+
+The repair of R16 to R19 changed the core: a load-following tail, a buffer of two units, new Cm1, Cm2 and
+Rz values, and the window comparator ldo_clamp. One reviewer who had no part in it got the specification
+and a description of the change, worked cases by hand and in scratch decks of the schematic netlists, and
+reported the two findings below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R24
+     - With a fixed tail of 1.5 uA, a 0.05 to 2 mA step with a 1 us edge in the 1.8 V range at ss, 85 C,
+       3.1 V dipped to 1.6126 V in the fast_step bench, and 6 of 12 mismatch samples went below 1.62 V
+       (lowest 1.596 V) with a 0.5 ns time step. The pass gate moved 87 mV in the first 250 ns, and only
+       the push of ldo_clamp, which opens about 50 mV below VREF at fb rather than 12 mV, caught it.
+     - serious
+     - The fixed tail is now W=4 (about 2 uA). The lowest output is 1.633 V at ss_cold, 85 C, and the
+       kick in the 2.8 V range at 0.05 mA rises to 0.186 against 0.2. W=5 gave 1.642 V but lifted the
+       10 us power-up in the 2.8 V range to 3.03 V. The step has 13 mV of margin at the nominal corner
+       and its mismatch set is not built yet (mc on the pending list).
+     - fast_step_lo_up_min at every corner and both temperature ends.
+   * - R25
+     - PSRR at 10 kHz at 2 mA in the 2.8 V range falls to 27.6 dB at ss, 85 C and 29.5 dB at tt, 85 C
+       when VIN is 3.1 V, with 0.3 V across the pass device.
+     - minor
+     - None. The specification holds PSRR at VIN 3.3 V, where the worst case is 35.0 dB.
+     - psrr_10k at VIN 3.3 V.
+

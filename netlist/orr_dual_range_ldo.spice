@@ -3,9 +3,9 @@
 .include ldo_core.spice
 
 .subckt orr_dual_range_ldo VIN VDDL VSS VREF RANGE VOUT
-xbias VIN VSS VREF pbias nbias v1 v2 ldo_bias
+xbias VIN VSS VREF pbias nbias v1 v2 ready ldo_bias
 xshift VIN VDDL VSS RANGE range_h range_hb ldo_level_shifter
-xcore VIN VSS pbias nbias VREF fb v1 v2 VOUT range_h range_hb ldo_core
+xcore VIN VSS pbias nbias VREF fb v1 v2 VOUT range_h range_hb ready ldo_core
 xpass VIN v2 VOUT ldo_pass
 xdiv VOUT VSS fb range_h range_hb ldo_divider
 xcout VOUT VSS ldo_cout

@@ -32,28 +32,47 @@ def test_loop_gain_recovers_loaded_loop():
     assert abs(tv[-1] / loop[-1]) > 2
 
 
+def integrator_and_pole(f):
+    return (1e6 / (1j * f)) / (1 + 1j * f / 1e6)
+
+
+# |T| = 1 where x^2 (1 + x^2) = 1, x = f / 1 MHz
+INTEGRATOR_FC = 1e6 * math.sqrt((math.sqrt(5) - 1) / 2)
+
+
 def test_phase_margin_of_integrator_and_pole():
     f = np.logspace(3, 9, 4000)
-    loop = (1e6 / (1j * f)) / (1 + 1j * f / 1e6)
-    pm, gm, fc = measure.margins(f, loop)
-    assert pm == pytest.approx(90 - math.degrees(math.atan(math.sqrt((math.sqrt(5) - 1) / 2))), abs=0.2)
-    assert fc == pytest.approx(0.786e6, rel=0.02)
+    pm, gm, fc = measure.margins(f, integrator_and_pole(f))
+    assert pm == pytest.approx(90 - math.degrees(math.atan(INTEGRATOR_FC / 1e6)), abs=0.2)
+    assert fc == pytest.approx(INTEGRATOR_FC, rel=0.002)
+
+
+def test_crossover_is_interpolated_between_sweep_points():
+    # 20 points a decade, as the loop bench sweeps: the point below the crossing is 0.708 MHz
+    f = np.logspace(3, 9, 121)
+    _, _, fc = measure.margins(f, integrator_and_pole(f))
+    assert f[f < INTEGRATOR_FC][-1] < 0.95 * INTEGRATOR_FC
+    assert fc == pytest.approx(INTEGRATOR_FC, rel=0.005)
 
 
 def test_gain_margin_of_three_poles():
     f = np.logspace(3, 9, 4000)
     loop = 4 / (1 + 1j * f / 1e6) ** 3
-    pm, gm, _ = measure.margins(f, loop)
+    pm, gm, fc = measure.margins(f, loop)
     assert gm == pytest.approx(20 * math.log10(2), abs=0.05)
-    assert pm == pytest.approx(180 - 3 * math.degrees(math.atan(math.sqrt(4 ** (2 / 3) - 1))), abs=0.3)
+    x = math.sqrt(4 ** (2 / 3) - 1)
+    assert pm == pytest.approx(180 - 3 * math.degrees(math.atan(x)), abs=0.3)
+    assert fc == pytest.approx(1e6 * x, rel=0.002)
 
 
-def test_margins_reject_a_positive_feedback_sign():
+@pytest.mark.parametrize('make', [integrator_and_pole,
+                                  lambda f: 4 / (1 + 1j * f / 1e6) ** 3,
+                                  lambda f: 1e3 / (1 + 1j * f / 1e3) / (1 + 1j * f / 3e6)])
+def test_margins_reject_a_loop_of_the_wrong_sign(make):
     f = np.logspace(3, 9, 4000)
-    loop = (1e6 / (1j * f)) / (1 + 1j * f / 1e6)
-    pm, _, _ = measure.margins(f, loop)
-    pm_flipped, _, _ = measure.margins(f, -loop)
-    assert abs(pm_flipped - pm) > 90
+    measure.margins(f, make(f))
+    with pytest.raises(measure.MeasureError, match='wrong sign'):
+        measure.margins(f, -make(f))
 
 
 def test_margins_fail_without_gain():
@@ -62,21 +81,49 @@ def test_margins_fail_without_gain():
         measure.margins(f, 0.5 / (1 + 1j * f / 1e6))
 
 
-def test_local_margins_of_a_capacitive_loop():
-    f = np.logspace(3, 9, 4000)
-    s = 2j * np.pi * f
-    w = 2 * np.pi * 1e6
-    loop = (s / (2 * np.pi * 1e4)) / (1 + s / (2 * np.pi * 1e4)) * (w / s) / (1 + s / w)
-    pm, _, fc = measure.local_margins(f, loop)
-    # integrator and pole as above, plus the lead of the high-pass at the crossover
-    lead = math.degrees(math.atan(1e4 / 0.786e6))
-    assert pm == pytest.approx(51.83 + lead, abs=0.2)
-    assert fc == pytest.approx(0.786e6, rel=0.02)
+# load kick on a closed loop
+
+def closed_loop_kick(sigma, w0, k1, k0, t, kick, width=20e-9, scale=1e-4):
+    """VOUT of a plant 1/(s^2 - 2 sigma s + w0^2) under feedback u = -(k1 s + k0) x, kicked by a
+    unit pulse of the given width; exact discretization of the closed loop."""
+    a = np.array([[0.0, 1.0], [-(w0 ** 2 + k0), 2 * sigma - k1]])
+    dt = t[1] - t[0]
+    lam, vec = np.linalg.eig(a)
+    phi = (vec @ np.diag(np.exp(lam * dt)) @ np.linalg.inv(vec)).real
+    gamma = np.linalg.solve(a, (phi - np.eye(2)) @ np.array([0.0, 1.0]))
+    state = np.zeros(2)
+    x = np.zeros_like(t)
+    for k in range(len(t) - 1):
+        push = 1.0 if kick <= t[k] < kick + width else 0.0
+        state = phi @ state + gamma * push
+        x[k + 1] = state[0]
+    return 1.8 - scale * x / np.max(np.abs(x[t < kick + 2e-6]))
 
 
-# waveforms
+def test_kick_ratio_with_an_unstable_open_loop_and_a_damped_closed_loop():
+    sigma, w0 = 2 * np.pi * 0.1e6, 2 * np.pi * 0.3e6
+    assert np.all(np.roots([1, -2 * sigma, w0 ** 2]).real > 0)
+    wn, zeta = 2 * np.pi * 1e6, 0.4
+    k1, k0 = 2 * zeta * wn + 2 * sigma, wn ** 2 - w0 ** 2
+    poles = np.roots([1, k1 - 2 * sigma, w0 ** 2 + k0])
+    expected = math.exp(math.pi * poles[0].real / abs(poles[0].imag))
+    assert expected == pytest.approx(math.exp(-zeta * math.pi / math.sqrt(1 - zeta ** 2)))
+    t = np.arange(0, 20e-6, 2e-9)
+    v = closed_loop_kick(sigma, w0, k1, k0, t, 5e-6)
+    assert measure.kick_ratio(t, v, 5e-6, t[-1]) == pytest.approx(expected, rel=0.02)
 
-def step_response(zeta, t, start):
+
+def test_kick_ratio_of_an_unstable_closed_loop_is_one_or_more():
+    sigma, w0 = 2 * np.pi * 0.1e6, 2 * np.pi * 0.3e6
+    wn = 2 * np.pi * 1e6
+    k1, k0 = 2 * sigma - 2 * 0.05 * wn, wn ** 2 - w0 ** 2
+    assert np.all(np.roots([1, k1 - 2 * sigma, w0 ** 2 + k0]).real > 0)
+    t = np.arange(0, 20e-6, 2e-9)
+    v = closed_loop_kick(sigma, w0, k1, k0, t, 5e-6)
+    assert measure.kick_ratio(t, v, 5e-6, t[-1]) >= 1
+
+
+def ring(zeta, t, start):
     wn = 2 * np.pi * 1e6
     wd = wn * math.sqrt(1 - zeta ** 2)
     tau = np.clip(t - start, 0, None)
@@ -86,9 +133,28 @@ def step_response(zeta, t, start):
 def test_kick_ratio_of_a_damped_ring():
     t = np.linspace(0, 20e-6, 20001)
     for zeta in (0.2, 0.5):
-        v = 1.8 + step_response(zeta, t, 5e-6)
+        v = 1.8 + ring(zeta, t, 5e-6)
         expected = math.exp(-zeta * math.pi / math.sqrt(1 - zeta ** 2))
         assert measure.kick_ratio(t, v, 5e-6, t[-1]) == pytest.approx(expected, rel=0.02)
+
+
+def test_kick_ratio_takes_the_largest_later_peak_in_either_order():
+    t = np.linspace(0, 20e-6, 20001)
+    lobe = np.sin(np.pi * np.clip((t - 5e-6) / 1e-6, 0, 1))
+
+    def shifted(k):
+        return np.interp(t - 1e-6 * k, t, lobe, left=0)
+
+    for second, fourth in ((0.2, 0.4), (0.4, 0.2)):
+        e = -shifted(0) + second * shifted(1) - 0.1 * shifted(2) + fourth * shifted(3)
+        assert measure.kick_ratio(t, 1.8 + 1e-4 * e, 5e-6, t[-1]) == pytest.approx(0.4, rel=1e-3)
+
+
+def test_kick_ratio_skips_a_small_blip_ahead_of_the_first_peak():
+    t = np.linspace(0, 20e-6, 20001)
+    v = 1.8 + ring(0.5, t, 5.1e-6) + np.where((t > 5e-6) & (t < 5.05e-6), 1e-5, 0)
+    expected = math.exp(-0.5 * math.pi / math.sqrt(0.75))
+    assert measure.kick_ratio(t, v, 5e-6, t[-1]) == pytest.approx(expected, rel=0.02)
 
 
 def test_kick_ratio_of_a_ringing_output_is_one():
@@ -103,6 +169,8 @@ def test_kick_ratio_fails_without_a_response():
         measure.kick_ratio(t, np.full_like(t, 1.8), 5e-6, t[-1])
 
 
+# waveforms
+
 def test_settle_time_and_deviation():
     t = np.linspace(0, 40e-6, 4001)
     v = np.where(t < 10e-6, 1.8, 2.8 - 1.0 * np.exp(-(t - 10e-6) / 1e-6))
@@ -114,11 +182,41 @@ def test_settle_time_and_deviation():
     assert measure.deviation(t, up, 5e-6, 10e-6, 30e-6) == pytest.approx(0.02, rel=0.01)
 
 
+def test_settle_time_stops_at_its_window():
+    t = np.linspace(0, 40e-6, 4001)
+    v = np.where(t < 10e-6, 1.8, 2.8 - 1.0 * np.exp(-(t - 10e-6) / 1e-6))
+    v = np.where(t > 25e-6, 1.8, v)
+    assert measure.settle_time(t, v, 10e-6, 2.8, 0.01, 25e-6) == pytest.approx(1e-6 * math.log(1 / 0.028),
+                                                                                rel=0.01)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(t, v, 10e-6, 2.8, 0.01)
+
+
 def test_settle_time_fails_when_never_settled():
     t = np.linspace(0, 40e-6, 4001)
     v = np.where(t < 10e-6, 1.8, 2.6)
     with pytest.raises(measure.MeasureError):
         measure.settle_time(t, v, 10e-6, 2.8, 0.01)
+
+
+def test_rise_time_to_ninety_percent():
+    t = np.linspace(0, 40e-6, 40001)
+    x = np.where(t < 1e-6, 0, 1e-6 * (1 - np.exp(-(t - 1e-6) / 2e-6)))
+    assert measure.rise_time(t, x, 1e-6, 1e-6, 0.9) == pytest.approx(2e-6 * math.log(10), rel=1e-3)
+    # a dip below 90% after the first crossing counts
+    dipped = np.where((t > 20e-6) & (t < 22e-6), 0.5e-6, x)
+    assert measure.rise_time(t, dipped, 1e-6, 1e-6, 0.9) == pytest.approx(21e-6, abs=2e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.rise_time(t, np.where(t > 39e-6, 0, x), 1e-6, 1e-6, 0.9)
+
+
+def test_check_regulated_band():
+    t = np.linspace(0, 10e-6, 101)
+    measure.check_regulated(t, np.full_like(t, 1.8 * 1.029), 0, 10e-6, 1.8)
+    measure.check_regulated(t, np.full_like(t, 2.8 * 0.971), 0, 10e-6, 2.8)
+    for bad in (1.8 * 1.031, 1.8 * 0.969):
+        with pytest.raises(measure.MeasureError):
+            measure.check_regulated(t, np.where(t > 5e-6, bad, 1.8), 0, 10e-6, 1.8)
 
 
 def test_rms_noise_of_white_density():
@@ -127,23 +225,74 @@ def test_rms_noise_of_white_density():
                                                                                   rel=1e-3)
 
 
-# benches from files
+# files as the decks write them
 
 def write(path, columns):
     np.savetxt(path, np.column_stack(columns))
 
 
+def write_output(path, t, vout, vin=3.3, *extra):
+    """A transient file: v(vout), v(vin), then any further vectors, each beside its own time column."""
+    columns = [t, vout, t, np.broadcast_to(vin, t.shape)]
+    for x in extra:
+        columns += [t, x]
+    write(path, columns)
+
+
+def test_output_must_stay_between_ground_and_vin(tmp_path):
+    t = np.linspace(0, 10e-6, 101)
+    vin = np.linspace(0, 3.3, 101)
+    write_output(tmp_path / 'run.txt', t, 0.5 * vin, vin)
+    times, vout, rest = measure.read_output(tmp_path / 'run.txt')
+    assert vout[-1] == pytest.approx(1.65) and rest == []
+    for vout in (np.where(t > 5e-6, -0.11, 0.5 * vin), np.where(t > 5e-6, vin + 0.01, 0.5 * vin)):
+        write_output(tmp_path / 'run.txt', t, vout, vin)
+        with pytest.raises(measure.MeasureError, match='outside'):
+            measure.read_output(tmp_path / 'run.txt')
+    write_output(tmp_path / 'run.txt', t, np.full_like(t, -0.09), vin)
+    measure.read_output(tmp_path / 'run.txt')
+    # microvolts above VIN near 0 V, as a uic start gives, pass; 2 mV does not
+    write_output(tmp_path / 'run.txt', t, vin + 0.5e-3, vin)
+    measure.read_output(tmp_path / 'run.txt')
+    write_output(tmp_path / 'run.txt', t, np.where(t > 5e-6, vin + 2e-3, vin), vin)
+    with pytest.raises(measure.MeasureError, match='outside'):
+        measure.read_output(tmp_path / 'run.txt')
+
+
+def test_output_file_without_vin_fails(tmp_path):
+    t = np.linspace(0, 10e-6, 101)
+    write(tmp_path / 'run.txt', (t, np.full_like(t, 1.8)))
+    with pytest.raises(measure.MeasureError):
+        measure.read_output(tmp_path / 'run.txt')
+
+
+def test_operating_point_check(tmp_path):
+    path = tmp_path / 'op.txt'
+    path.write_text('v(vout) = 1.8100e+00\nv(vin) = 3.3e+00\n')
+    measure.check_operating_point(path, 1.8)
+    for text in ('v(vout) = 4.6578e+00\nv(vin) = 3.3e+00\n',   # above VIN
+                 'v(vout) = 1.7400e+00\nv(vin) = 3.3e+00\n',   # 3.3% low
+                 'v(vout) = -1.5e-01\nv(vin) = 3.3e+00\n',
+                 'v(vout) = 1.8100e+00\n',                     # no v(vin)
+                 'v(vout) = nan\nv(vin) = 3.3e+00\n',
+                 'v(vout) = 1.8100e+00\nv(vin) = 3.3e+00 V\n',  # garbled
+                 'v(fb) = 1.2\n'):
+        path.write_text(text)
+        with pytest.raises(measure.MeasureError):
+            measure.check_operating_point(path, 1.8)
+
+
 def dc_files(folder, lo, hi):
-    t = np.linspace(20e-6, 220e-6, 40)
-    write(folder / 'dc_lo.txt', (t, lo))
-    write(folder / 'dc_hi.txt', (t, hi))
+    t = np.linspace(0, 220e-6, 45)
+    write_output(folder / 'dc_lo.txt', t, np.r_[np.full(4, 1.8), lo, 1.8])
+    write_output(folder / 'dc_hi.txt', t, np.r_[np.full(4, 2.8), hi, 2.8])
 
 
 def test_dc_picks_the_worst_point_in_either_order(tmp_path):
     lo = np.full(40, 1.8)
     hi = np.full(40, 2.8)
-    lo[0], lo[-1] = 1.8 * 1.01, 1.8 * 0.97
-    hi[0], hi[-1] = 2.8 * 0.99, 2.8 * 1.02
+    lo[5], lo[-5] = 1.8 * 1.01, 1.8 * 0.97
+    hi[5], hi[-5] = 2.8 * 0.99, 2.8 * 1.02
     dc_files(tmp_path, lo, hi)
     first = measure.bench_dc(tmp_path)
     dc_files(tmp_path, lo[::-1], hi[::-1])
@@ -153,12 +302,36 @@ def test_dc_picks_the_worst_point_in_either_order(tmp_path):
         assert out['err_hi_pct'] == pytest.approx(2.0, rel=1e-6)
 
 
+def test_dc_fails_on_a_short_ramp(tmp_path):
+    t = np.linspace(0, 150e-6, 40)
+    write_output(tmp_path / 'dc_lo.txt', t, np.full(40, 1.8))
+    write_output(tmp_path / 'dc_hi.txt', t, np.full(40, 2.8))
+    with pytest.raises(measure.MeasureError):
+        measure.bench_dc(tmp_path)
+
+
+def test_dc_fails_without_regulation_before_the_ramp(tmp_path):
+    t = np.linspace(0, 220e-6, 2201)
+    write_output(tmp_path / 'dc_lo.txt', t, np.where(t < 20e-6, 1.2, 1.8))
+    write_output(tmp_path / 'dc_hi.txt', t, np.full_like(t, 2.8))
+    with pytest.raises(measure.MeasureError, match='not regulating'):
+        measure.bench_dc(tmp_path)
+
+
 def test_iq_takes_the_larger_range_in_either_order(tmp_path):
     t = np.linspace(0, 30e-6, 301)
     for first, second in ((60e-6, 70e-6), (70e-6, 60e-6)):
-        write(tmp_path / 'iq_lo.txt', (t, np.full_like(t, 1.8), t, np.full_like(t, -first), t, np.zeros_like(t)))
-        write(tmp_path / 'iq_hi.txt', (t, np.full_like(t, 2.8), t, np.full_like(t, -second), t, np.zeros_like(t)))
+        write_output(tmp_path / 'iq_lo.txt', t, np.full_like(t, 1.8), 3.3, np.full_like(t, -first), np.zeros_like(t))
+        write_output(tmp_path / 'iq_hi.txt', t, np.full_like(t, 2.8), 3.3, np.full_like(t, -second), np.zeros_like(t))
         assert measure.bench_iq(tmp_path)['iq_ua'] == pytest.approx(70, rel=1e-6)
+
+
+def test_iq_fails_when_not_regulating(tmp_path):
+    t = np.linspace(0, 30e-6, 301)
+    write_output(tmp_path / 'iq_lo.txt', t, np.full_like(t, 1.7), 3.3, np.full_like(t, -6e-5), np.zeros_like(t))
+    write_output(tmp_path / 'iq_hi.txt', t, np.full_like(t, 2.8), 3.3, np.full_like(t, -6e-5), np.zeros_like(t))
+    with pytest.raises(measure.MeasureError):
+        measure.bench_iq(tmp_path)
 
 
 def test_function_takes_the_worst_checkpoint(tmp_path):
@@ -166,39 +339,264 @@ def test_function_takes_the_worst_checkpoint(tmp_path):
     v = np.where(t < 140e-6, 1.8, 2.8)
     v = np.where((t > 80e-6) & (t < 96e-6), 1.8 * 1.015, v)
     v = np.where(t > 270e-6, 2.8 * 0.99, v)
-    write(tmp_path / 'function.txt', (t, v))
+    write_output(tmp_path / 'function.txt', t, v)
     assert measure.bench_function(tmp_path)['err_max_pct'] == pytest.approx(1.5, rel=1e-3)
 
 
-def test_operating_point_check(tmp_path):
-    (tmp_path / 'op.txt').write_text('v(vout) = 1.8100e+00\n')
-    measure.check_operating_point(tmp_path / 'op.txt', 1.8)
-    (tmp_path / 'op.txt').write_text('v(vout) = 4.6578e+00\n')
-    with pytest.raises(measure.MeasureError):
-        measure.check_operating_point(tmp_path / 'op.txt', 1.8)
-    (tmp_path / 'op.txt').write_text('v(fb) = 1.2\n')
-    with pytest.raises(measure.MeasureError):
-        measure.check_operating_point(tmp_path / 'op.txt', 1.8)
+def test_function_fails_when_a_checkpoint_is_not_regulating(tmp_path):
+    t = np.linspace(0, 290e-6, 29001)
+    v = np.where(t < 140e-6, 1.8, 2.8)
+    write_output(tmp_path / 'function.txt', t, np.where(t > 270e-6, 2.8 * 0.96, v))
+    with pytest.raises(measure.MeasureError, match='not regulating'):
+        measure.bench_function(tmp_path)
 
 
-def test_dc_fails_on_a_short_ramp(tmp_path):
-    t = np.linspace(20e-6, 150e-6, 40)
-    write(tmp_path / 'dc_lo.txt', (t, np.full(40, 1.8)))
-    write(tmp_path / 'dc_hi.txt', (t, np.full(40, 2.8)))
+def step_files(folder, name, lo, hi):
+    t = np.linspace(0, 100e-6, 20001)
+    write_output(folder / f'{name}_lo.txt', t, lo(t))
+    write_output(folder / f'{name}_hi.txt', t, hi(t))
+
+
+def load_wave(nominal, up_dip, down_bump, up_edge=20e-6, down_edge=60e-6):
+    def wave(t):
+        up = np.where(t > up_edge, -up_dip * np.exp(-(t - up_edge) / 2e-6), 0)
+        down = np.where(t > down_edge, down_bump * np.exp(-(t - down_edge) / 2e-6), 0)
+        return nominal + up + down
+    return wave
+
+
+def test_load_step_deviation_and_regulation(tmp_path):
+    # the deck's edges start at 20 and 80 us
+    step_files(tmp_path, 'load_step', load_wave(1.8, 0.1, 0.05, 20e-6, 80e-6), load_wave(2.8, 0.03, 0.04, 20e-6, 80e-6))
+    out = measure.bench_load_step(tmp_path)
+    assert out['dev_lo_up_mv'] == pytest.approx(100, rel=5e-3)
+    assert out['dev_lo_down_mv'] == pytest.approx(50, rel=5e-3)
+    assert out['dev_hi_up_mv'] == pytest.approx(30, rel=5e-3)
+    assert out['dev_hi_down_mv'] == pytest.approx(40, rel=5e-3)
+    # settled, but 4% low before the step
+    step_files(tmp_path, 'load_step', lambda t: np.full_like(t, 1.8 * 0.96), load_wave(2.8, 0.03, 0.04))
+    with pytest.raises(measure.MeasureError, match='not regulating'):
+        measure.bench_load_step(tmp_path)
+
+
+def test_fast_step_extremes_and_settling(tmp_path):
+    step_files(tmp_path, 'fast_step', load_wave(1.8, 0.25, 0.12), load_wave(2.8, 0.1, 0.15))
+    out = measure.bench_fast_step(tmp_path)
+    assert out['min_lo_up_v'] == pytest.approx(1.55, abs=1e-3)
+    assert out['max_lo_up_v'] == pytest.approx(1.8, abs=1e-6)
+    assert out['min_lo_down_v'] == pytest.approx(1.8, abs=1e-6)
+    assert out['max_lo_down_v'] == pytest.approx(1.92, abs=1e-3)
+    assert out['min_hi_up_v'] == pytest.approx(2.7, abs=1e-3)
+    assert out['max_hi_down_v'] == pytest.approx(2.95, abs=1e-3)
+    # within 1% once the exponential falls below 0.01 nominal
+    assert out['settle_lo_up_us'] == pytest.approx(2 * math.log(0.25 / 0.018), abs=0.03)
+    assert out['settle_lo_down_us'] == pytest.approx(2 * math.log(0.12 / 0.018), abs=0.03)
+    assert out['settle_hi_up_us'] == pytest.approx(2 * math.log(0.1 / 0.028), abs=0.03)
+    assert out['settle_hi_down_us'] == pytest.approx(2 * math.log(0.15 / 0.028), abs=0.03)
+
+
+def test_fast_step_picks_either_extreme_of_a_ring(tmp_path):
+    for sign in (1, -1):
+        def wave(t, nominal=1.8):
+            tau = np.clip(t - 20e-6, 0, None)
+            return nominal + sign * 0.1 * np.where(t > 20e-6, np.sin(2 * np.pi * tau / 2e-6), 0) \
+                * np.exp(-tau / 3e-6)
+        step_files(tmp_path, 'fast_step', wave, lambda t: wave(t, 2.8))
+        out = measure.bench_fast_step(tmp_path)
+        # extremes of sin(w x) exp(-x / 3 us) where tan(w x) = 3 us w, half a period apart
+        w = 2 * np.pi / 2e-6
+        x = math.atan(3e-6 * w) / w
+        first = 0.1 * math.sin(w * x) * math.exp(-x / 3e-6)
+        second = first * math.exp(-math.pi / w / 3e-6)
+        high, low = (first, second) if sign > 0 else (second, first)
+        assert out['max_lo_up_v'] == pytest.approx(1.8 + high, abs=2e-4)
+        assert out['min_lo_up_v'] == pytest.approx(1.8 - low, abs=2e-4)
+
+
+def test_fast_step_fails_unsettled_before_a_step_or_at_the_next(tmp_path):
+    step_files(tmp_path, 'fast_step', lambda t: np.where(t < 20e-6, 1.7, 1.8), load_wave(2.8, 0.1, 0.15))
+    with pytest.raises(measure.MeasureError, match='not regulating'):
+        measure.bench_fast_step(tmp_path)
+    step_files(tmp_path, 'fast_step', lambda t: np.where((t > 20e-6) & (t <= 60e-6), 1.77, 1.8),
+               load_wave(2.8, 0.1, 0.15))
+    with pytest.raises(measure.MeasureError, match='not within 1%'):
+        measure.bench_fast_step(tmp_path)
+
+
+def range_wave(t, edge, start, end, under, tau):
+    """start until the edge, then end less an error that starts at under and decays with tau."""
+    return np.where(t > edge, end - under * np.exp(-np.clip(t - edge, 0, None) / tau), start)
+
+
+def range_change_files(folder, light_tau, full_down_tau):
+    t = np.linspace(0, 40e-6, 2001)
+    write_output(folder / 'range_change_light.txt', t, range_wave(t, 10e-6, 2.8, 1.8, 0.5, light_tau))
+    t = np.linspace(0, 70e-6, 3501)
+    v = np.where(t <= 40e-6, range_wave(t, 10e-6, 1.8, 2.8, 1.0, 1e-6), range_wave(t, 40e-6, 2.8, 1.8, -1.0, full_down_tau))
+    write_output(folder / 'range_change_full.txt', t, v)
+
+
+def test_range_change_known_answers(tmp_path):
+    range_change_files(tmp_path, 2e-6, 3e-6)
+    out = measure.bench_range_change(tmp_path)
+    # within 1% once the error is below 18 mV at 1.8 V, or 28 mV at 2.8 V
+    assert out['settle_down_light_us'] == pytest.approx(2 * math.log(0.5 / 0.018), abs=0.03)
+    assert out['min_down_light_v'] == pytest.approx(1.3, abs=0.01)
+    assert out['settle_up_full_us'] == pytest.approx(math.log(1 / 0.028), abs=0.03)
+    assert out['peak_up_full_v'] == pytest.approx(2.8, abs=1e-4)
+    assert out['settle_down_full_us'] == pytest.approx(3 * math.log(1 / 0.018), abs=0.03)
+    assert out['min_down_full_v'] == pytest.approx(1.8, abs=1e-4)
+
+
+def test_range_change_fails_when_never_settled_or_not_regulating(tmp_path):
+    range_change_files(tmp_path, 20e-6, 3e-6)
+    with pytest.raises(measure.MeasureError, match='not within 1%'):
+        measure.bench_range_change(tmp_path)
+    range_change_files(tmp_path, 2e-6, 3e-6)
+    t, v, _ = measure.read_output(tmp_path / 'range_change_full.txt')
+    write_output(tmp_path / 'range_change_full.txt', t, np.where(t < 10e-6, 1.7, v))
+    with pytest.raises(measure.MeasureError, match='not regulating'):
+        measure.bench_range_change(tmp_path)
+
+
+def bias_start_files(folder, rise_lo, rise_hi):
+    t = np.linspace(0, 40e-6, 4001)
+    for name, nominal, tau in (('lo', 1.8, rise_lo), ('hi', 2.8, rise_hi)):
+        grow = np.where(t < 1e-6, 0, 1 - np.exp(-(t - 1e-6) / tau))
+        write_output(folder / f'bias_start_{name}.txt', t, nominal * grow, 3.3, -1e-6 * grow, 1.2e-6 * grow)
+
+
+def test_bias_start_takes_the_later_range_in_either_order(tmp_path):
+    for rise_lo, rise_hi in ((1e-6, 2e-6), (2e-6, 1e-6)):
+        bias_start_files(tmp_path, rise_lo, rise_hi)
+        out = measure.bench_bias_start(tmp_path)
+        assert out['unit_p_rise_us'] == pytest.approx(2 * math.log(10), abs=0.02)
+        assert out['unit_n_rise_us'] == pytest.approx(2 * math.log(10), abs=0.02)
+        # exp(-39/2) is below 1e-8
+        assert out['err_lo_pct'] < 1e-4 and out['err_hi_pct'] < 1e-4
+
+
+def test_bias_start_fails_when_a_unit_stays_off(tmp_path):
+    bias_start_files(tmp_path, 1e-6, 2e-6)
+    t, v, (ip, inn) = measure.read_output(tmp_path / 'bias_start_lo.txt', 2)
+    write_output(tmp_path / 'bias_start_lo.txt', t, v, 3.3, ip, np.zeros_like(inn))
     with pytest.raises(measure.MeasureError):
-        measure.bench_dc(tmp_path)
+        measure.bench_bias_start(tmp_path)
+
+
+def test_powerup_needs_regulation_at_the_end(tmp_path):
+    t = np.linspace(0, 140e-6, 1401)
+    for r, nominal in ((0, 1.8), (1, 2.8)):
+        for ramp in ('10u', '100u'):
+            write_output(tmp_path / f'powerup_{r}_{ramp}.txt', t, nominal * np.clip(t / 20e-6, 0, 1) + 0.01 * (r == 1))
+    out = measure.bench_powerup(tmp_path)
+    assert out['peak_lo_10u_v'] == pytest.approx(1.8) and out['peak_hi_100u_v'] == pytest.approx(2.81)
+    # an output that never comes up has a low peak, and must not pass
+    write_output(tmp_path / 'powerup_0_100u.txt', t, np.zeros_like(t))
+    with pytest.raises(measure.MeasureError, match='not regulating'):
+        measure.bench_powerup(tmp_path)
+
+
+def defaults_files(folder, fall_end):
+    t = np.linspace(0, 140e-6, 1401)
+    write_output(folder / 'defaults_1.txt', t, np.full_like(t, 1.8))
+    write_output(folder / 'defaults_2.txt', t, np.where(t < 62e-6, 2.8, fall_end))
+    write_output(folder / 'defaults_3.txt', t, np.where((t > 5e-6) & (t < 6e-6), 1.9, 1.8))
+
+
+def test_defaults_figures_and_regulation(tmp_path):
+    defaults_files(tmp_path, 1.79)
+    out = measure.bench_defaults(tmp_path)
+    assert out['vddl0_peak_v'] == pytest.approx(1.8)
+    assert out['vddl_fall_end_v'] == pytest.approx(1.79)
+    assert out['open_peak_v'] == pytest.approx(1.9)
+    # an output that collapses after VDDL falls is below 1.98 V, and must not pass
+    defaults_files(tmp_path, 0.2)
+    with pytest.raises(measure.MeasureError, match='not regulating'):
+        measure.bench_defaults(tmp_path)
+
+
+def test_glitch_needs_regulation_before_each_pulse(tmp_path):
+    t = np.linspace(0, 90e-6, 4501)
+    v = np.where((t > 50e-6) & (t < 52e-6), 1.9, 1.8)
+    write_output(tmp_path / 'glitch.txt', t, v)
+    assert measure.bench_glitch(tmp_path)['peak_v'] == pytest.approx(1.9)
+    write_output(tmp_path / 'glitch.txt', t, np.where(t > 40e-6, 0.0, v))
+    with pytest.raises(measure.MeasureError, match='not regulating'):
+        measure.bench_glitch(tmp_path)
+
+
+def test_yield_and_startup_fail_above_vin(tmp_path):
+    t = np.linspace(0, 40e-6, 401)
+    vin = np.clip(t / 5e-6, 0, 1) * 3.1
+    write_output(tmp_path / 'yield.txt', t, np.minimum(vin + 0.2, 2.8), vin)
+    with pytest.raises(measure.MeasureError, match='outside'):
+        measure.bench_yield(tmp_path)
+    write_output(tmp_path / 'yield.txt', t, np.minimum(vin, 2.8 * 1.02), vin)
+    assert measure.bench_yield(tmp_path)['err_hi_pct'] == pytest.approx(2.0, rel=1e-6)
+    for name, nominal in (('lo', 1.8), ('hi', 2.8)):
+        write_output(tmp_path / f'startup_{name}.txt', t, np.where(t > 20e-6, nominal, -0.5), vin)
+    with pytest.raises(measure.MeasureError, match='outside'):
+        measure.bench_startup(tmp_path)
+
+
+def loop_files(folder, kick_base=None):
+    f = np.logspace(2, 8, 121)
+    loop = integrator_and_pole(f)
+    t = np.arange(0, 40e-6, 10e-9)
+    for r, nominal in ((0, 1.8), (1, 2.8)):
+        for il in ('50u', '2m'):
+            (folder / f'loop_op_{r}_{il}.txt').write_text(f'v(vout) = {nominal}\nv(vin) = 3.3\n')
+            vx, vy, iy = injections(loop, 1 / (2j * np.pi * f * 50e-15), 1e5 + 0 * f)
+            write(folder / f'loop_main_v_{r}_{il}.txt', (f, vx.real, vx.imag, f, vy.real, vy.imag))
+            # the deck saves the current of the injection source, the opposite of iy
+            write(folder / f'loop_main_i_{r}_{il}.txt', (f, -iy.real, -iy.imag))
+            base = nominal if kick_base is None else kick_base
+            write_output(folder / f'loop_kick_{r}_{il}.txt', t, base + ring(0.5, t, 20e-6))
+
+
+def test_loop_bench_reads_margins_and_kicks(tmp_path):
+    loop_files(tmp_path)
+    out = measure.bench_loop(tmp_path)
+    assert out['pm_lo_light_deg'] == pytest.approx(90 - math.degrees(math.atan(INTEGRATOR_FC / 1e6)), abs=0.5)
+    assert out['fc_hi_full_khz'] == pytest.approx(INTEGRATOR_FC / 1e3, rel=0.005)
+    assert out['kick_hi_light_ratio'] == pytest.approx(math.exp(-0.5 * math.pi / math.sqrt(0.75)), rel=0.02)
+    assert not any(key.startswith('local_') for key in out)
+
+
+def test_loop_bench_fails_the_kick_of_an_output_off_regulation(tmp_path):
+    # 2.3 V is 28% above 1.8 V: every kick reads 1 and no margin is printed
+    loop_files(tmp_path, kick_base=2.3)
+    out = measure.bench_loop(tmp_path)
+    for name in ('lo', 'hi'):
+        for load in ('light', 'full'):
+            assert out[f'kick_{name}_{load}_ratio'] == 1.0
+            assert f'pm_{name}_{load}_deg' not in out
+
+
+def test_loop_bench_fails_the_kick_of_an_oscillating_output(tmp_path):
+    loop_files(tmp_path)
+    t = np.arange(0, 40e-6, 10e-9)
+    write_output(tmp_path / 'loop_kick_0_50u.txt', t, 1.8 * (1 + 0.15 * np.sin(2 * np.pi * 1e6 * t)))
+    out = measure.bench_loop(tmp_path)
+    assert out['kick_lo_light_ratio'] == 1.0
+    assert 'pm_lo_light_deg' not in out
+    assert out['kick_hi_light_ratio'] < 0.3
 
 
 def test_missing_file_fails(tmp_path):
     with pytest.raises(measure.MeasureError):
         measure.bench_dc(tmp_path)
+    for bench in ('fast_step', 'range_change', 'bias_start', 'loop'):
+        with pytest.raises(measure.MeasureError):
+            measure.BENCHES[bench](tmp_path)
 
 
 def test_garbled_file_fails(tmp_path):
-    (tmp_path / 'yield.txt').write_text('0 2.8\n1e-6 oops\n2e-6 2.8\n')
+    (tmp_path / 'yield.txt').write_text('0 2.8 0 3.1\n1e-6 oops 1e-6 3.1\n2e-6 2.8 2e-6 3.1\n')
     with pytest.raises(measure.MeasureError):
         measure.bench_yield(tmp_path)
-    write(tmp_path / 'yield.txt', (np.linspace(0, 1, 10), np.full(10, np.nan)))
+    write_output(tmp_path / 'yield.txt', np.linspace(0, 1, 10), np.full(10, np.nan))
     with pytest.raises(measure.MeasureError):
         measure.bench_yield(tmp_path)
 
@@ -206,7 +604,7 @@ def test_garbled_file_fails(tmp_path):
 def noise_files(folder, devices):
     f = np.logspace(1, 5, 41)
     for name, nominal in (('lo', 1.8), ('hi', 2.8)):
-        (folder / f'noise_op_{name}.txt').write_text(f'v(vout) = {nominal}\n')
+        (folder / f'noise_op_{name}.txt').write_text(f'v(vout) = {nominal}\nv(vin) = 3.3\n')
         write(folder / f'noise_{name}.txt', (f, np.full_like(f, 1e-7)))
         (folder / f'noise_{name}_devices.txt').write_text(devices)
 
@@ -225,7 +623,27 @@ def test_noise_counts_nan_devices(tmp_path):
     assert out['vn_lo_uvrms'] > 1e6 * 1e-7 * math.sqrt(1e5 - 10)
 
 
+def test_noise_fails_on_an_operating_point_above_vin(tmp_path):
+    noise_files(tmp_path, 'onoise_total = 3e-5\n')
+    (tmp_path / 'noise_op_hi.txt').write_text('v(vout) = 2.8\nv(vin) = 2.7\n')
+    with pytest.raises(measure.MeasureError):
+        measure.bench_noise(tmp_path)
+
+
 def test_main_exits_nonzero_on_a_missing_file(tmp_path, monkeypatch):
     monkeypatch.setenv('SIGNOFF_DIR', str(tmp_path))
     assert measure.main(['measure.py', 'glitch']) == 1
     assert measure.main(['measure.py', 'nokit']) == 2
+
+
+def test_margins_of_a_loop_with_a_slow_right_half_plane_pole():
+    # integrator-like loop whose open loop has a right-half-plane pole at 10 Hz: the DC phase is
+    # -180 degrees, the crossover at 0.786 MHz is that of the plain loop of the earlier test
+    f = np.logspace(-3, 9, 6000)
+    s = 1j * f
+    loop = (1e6 / (s - 10)) / (1 + s / 1e6)
+    pm, _, fc = measure.margins(f, loop)
+    assert pm == pytest.approx(90 - math.degrees(math.atan(0.786)), abs=0.5)
+    assert fc == pytest.approx(0.786e6, rel=0.02)
+    with pytest.raises(measure.MeasureError, match='wrong sign'):
+        measure.margins(f, -loop)

@@ -11,6 +11,7 @@ C {opin.sym} -400 -1080 0 0 {name=p4 lab=pbias}
 C {opin.sym} -400 -1040 0 0 {name=p5 lab=nbias}
 C {iopin.sym} -400 -1000 0 0 {name=p6 lab=v1}
 C {iopin.sym} -400 -960 0 0 {name=p7 lab=v2}
+C {opin.sym} -400 -920 0 0 {name=p8 lab=ready}
 T {beta multiplier} 0 -1320 0 0 0.5 0.5 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -1200 0 0 {name=MP1
 W=2
@@ -379,102 +380,102 @@ T {MP7 MP8 W=0.42 L=20  weak pull-up, strongest while nbias is still at 0} 2200 
 T {MN12 MN13  two nbias units pull start low once the bias runs} 2200 -1100 0 0 0.25 0.25 {}
 T {MN14 W=0.42 L=1  kicks the core out of the zero-current state} 2200 -1070 0 0 0.25 0.25 {}
 T {VIN-ready comparator} 0 -620 0 0 0.5 0.5 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 -500 0 0 {name=RT1
-L=50
-model=res_xhigh_po_0p35
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 -500 0 0 {name=RT1
+L=100
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 -500 0 0 {name=RT2
-L=50
-model=res_xhigh_po_0p35
+C {sky130_fd_pr/res_high_po_0p35.sym} 200 -500 0 0 {name=RT2
+L=100
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 400 -500 0 0 {name=RT3
-L=50
-model=res_xhigh_po_0p35
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 -500 0 0 {name=RT3
+L=100
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 -500 0 0 {name=RT4
-L=50
-model=res_xhigh_po_0p35
+C {sky130_fd_pr/res_high_po_0p35.sym} 600 -500 0 0 {name=RT4
+L=100
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 800 -500 0 0 {name=RT5
-L=50
-model=res_xhigh_po_0p35
+C {sky130_fd_pr/res_high_po_0p35.sym} 800 -500 0 0 {name=RT5
+L=100
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1000 -500 0 0 {name=RT6
-L=50
-model=res_xhigh_po_0p35
+C {sky130_fd_pr/res_high_po_0p35.sym} 1000 -500 0 0 {name=RT6
+L=100
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1200 -500 0 0 {name=RT7
-L=50
-model=res_xhigh_po_0p35
+C {sky130_fd_pr/res_high_po_0p35.sym} 1200 -500 0 0 {name=RT7
+L=100
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1400 -500 0 0 {name=RT8
-L=50
-model=res_xhigh_po_0p35
+C {sky130_fd_pr/res_high_po_0p35.sym} 1400 -500 0 0 {name=RT8
+L=100
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1600 -500 0 0 {name=RT9
-L=50
-model=res_xhigh_po_0p35
+C {sky130_fd_pr/res_high_po_0p35.sym} 1600 -500 0 0 {name=RT9
+L=100
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1800 -500 0 0 {name=RT10
-L=50
-model=res_xhigh_po_0p35
+C {sky130_fd_pr/res_high_po_0p35.sym} 1800 -500 0 0 {name=RT10
+L=100
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 -340 0 0 {name=RT11
-L=50
-model=res_xhigh_po_0p35
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 -340 0 0 {name=RT11
+L=100
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 -340 0 0 {name=RT12
-L=50
-model=res_xhigh_po_0p35
+C {sky130_fd_pr/res_high_po_0p35.sym} 200 -340 0 0 {name=RT12
+L=100
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 400 -340 0 0 {name=RT13
-L=50
-model=res_xhigh_po_0p35
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 -340 0 0 {name=RT13
+L=100
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 -340 0 0 {name=RT14
-L=50
-model=res_xhigh_po_0p35
+C {sky130_fd_pr/res_high_po_0p35.sym} 600 -340 0 0 {name=RT14
+L=100
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 800 -340 0 0 {name=RT15
-L=50
-model=res_xhigh_po_0p35
+C {sky130_fd_pr/res_high_po_0p35.sym} 800 -340 0 0 {name=RT15
+L=100
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1000 -340 0 0 {name=RT16
-L=50
-model=res_xhigh_po_0p35
+C {sky130_fd_pr/res_high_po_0p35.sym} 1000 -340 0 0 {name=RT16
+L=100
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1200 -340 0 0 {name=RT17
-L=50
-model=res_xhigh_po_0p35
+C {sky130_fd_pr/res_high_po_0p35.sym} 1200 -340 0 0 {name=RT17
+L=100
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1400 -340 0 0 {name=RT18
-L=50
-model=res_xhigh_po_0p35
+C {sky130_fd_pr/res_high_po_0p35.sym} 1400 -340 0 0 {name=RT18
+L=100
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1600 -340 0 0 {name=RT19
-L=50
-model=res_xhigh_po_0p35
+C {sky130_fd_pr/res_high_po_0p35.sym} 1600 -340 0 0 {name=RT19
+L=100
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-T {RT1..RT19 xhigh_po 0.35 x 50  VIN/VREF trip 19/8 rising, 18/8 falling} 0 -260 0 0 0.25 0.25 {}
+T {RT1..RT19 high_po 0.35 x 100, about 2 Mohm  VIN/VREF trip 19/8 rising, 18/8 falling. An xhigh_po string fell into the model's false state near -900 V during a 5 us VIN ramp at ss, -20 C and held the hold on} 0 -260 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 -500 0 0 {name=MP10
 W=0.42
 L=0.5
@@ -917,3 +918,270 @@ C {lab_pin.sym} 2820 -70 0 1 {name=l222 sig_type=std_logic lab=v2}
 C {lab_pin.sym} 2780 -100 0 0 {name=l223 sig_type=std_logic lab=ready}
 C {lab_pin.sym} 2820 -130 0 1 {name=l224 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 2820 -100 0 1 {name=l225 sig_type=std_logic lab=VIN}
+T {wire load} 3800 -1400 0 0 0.4 0.4 {}
+C {devices/capa.sym} 3800 -1250 0 0 {name=CwVIN
+m=1
+value=20f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 3800 -1280 0 1 {name=lw1 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 3800 -1220 0 1 {name=lw2 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 4050 -1250 0 0 {name=CwVREF
+m=1
+value=10f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 4050 -1280 0 1 {name=lw3 sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 4050 -1220 0 1 {name=lw4 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 4300 -1250 0 0 {name=Cwpbias
+m=1
+value=30f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 4300 -1280 0 1 {name=lw5 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 4300 -1220 0 1 {name=lw6 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 4550 -1250 0 0 {name=Cwnbias
+m=1
+value=30f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 4550 -1280 0 1 {name=lw7 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 4550 -1220 0 1 {name=lw8 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 4800 -1250 0 0 {name=Cwv1
+m=1
+value=20f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 4800 -1280 0 1 {name=lw9 sig_type=std_logic lab=v1}
+C {devices/lab_pin.sym} 4800 -1220 0 1 {name=lw10 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 5050 -1250 0 0 {name=Cwv2
+m=1
+value=20f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 5050 -1280 0 1 {name=lw11 sig_type=std_logic lab=v2}
+C {devices/lab_pin.sym} 5050 -1220 0 1 {name=lw12 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 5300 -1250 0 0 {name=Cwngate
+m=1
+value=10f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 5300 -1280 0 1 {name=lw13 sig_type=std_logic lab=ngate}
+C {devices/lab_pin.sym} 5300 -1220 0 1 {name=lw14 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 5550 -1250 0 0 {name=Cwnsrc
+m=1
+value=10f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 5550 -1280 0 1 {name=lw15 sig_type=std_logic lab=nsrc}
+C {devices/lab_pin.sym} 5550 -1220 0 1 {name=lw16 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 3800 -1050 0 0 {name=Cwstart
+m=1
+value=10f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 3800 -1080 0 1 {name=lw17 sig_type=std_logic lab=start}
+C {devices/lab_pin.sym} 3800 -1020 0 1 {name=lw18 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 4050 -1050 0 0 {name=Cwstart_b
+m=1
+value=10f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 4050 -1080 0 1 {name=lw19 sig_type=std_logic lab=start_b}
+C {devices/lab_pin.sym} 4050 -1020 0 1 {name=lw20 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 4300 -1050 0 0 {name=Cwvin_low
+m=1
+value=10f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 4300 -1080 0 1 {name=lw21 sig_type=std_logic lab=vin_low}
+C {devices/lab_pin.sym} 4300 -1020 0 1 {name=lw22 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 4550 -1050 0 0 {name=Cwhold
+m=1
+value=10f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 4550 -1080 0 1 {name=lw23 sig_type=std_logic lab=hold}
+C {devices/lab_pin.sym} 4550 -1020 0 1 {name=lw24 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 4800 -1050 0 0 {name=Cwhyst
+m=1
+value=5f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 4800 -1080 0 1 {name=lw25 sig_type=std_logic lab=hyst}
+C {devices/lab_pin.sym} 4800 -1020 0 1 {name=lw26 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 5050 -1050 0 0 {name=Cwtap
+m=1
+value=5f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 5050 -1080 0 1 {name=lw27 sig_type=std_logic lab=tap}
+C {devices/lab_pin.sym} 5050 -1020 0 1 {name=lw28 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 5300 -1050 0 0 {name=Cwmirror
+m=1
+value=5f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 5300 -1080 0 1 {name=lw29 sig_type=std_logic lab=mirror}
+C {devices/lab_pin.sym} 5300 -1020 0 1 {name=lw30 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 5550 -1050 0 0 {name=Cwready
+m=1
+value=5f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 5550 -1080 0 1 {name=lw31 sig_type=std_logic lab=ready}
+C {devices/lab_pin.sym} 5550 -1020 0 1 {name=lw32 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 3800 -850 0 0 {name=Cwtail
+m=1
+value=2f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 3800 -880 0 1 {name=lw33 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 3800 -820 0 1 {name=lw34 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 4050 -850 0 0 {name=Cwnres1
+m=1
+value=1f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 4050 -880 0 1 {name=lw35 sig_type=std_logic lab=nres1}
+C {devices/lab_pin.sym} 4050 -820 0 1 {name=lw36 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 4300 -850 0 0 {name=Cwnres2
+m=1
+value=1f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 4300 -880 0 1 {name=lw37 sig_type=std_logic lab=nres2}
+C {devices/lab_pin.sym} 4300 -820 0 1 {name=lw38 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 4550 -850 0 0 {name=Cwnres3
+m=1
+value=1f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 4550 -880 0 1 {name=lw39 sig_type=std_logic lab=nres3}
+C {devices/lab_pin.sym} 4550 -820 0 1 {name=lw40 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 4800 -850 0 0 {name=Cwleak
+m=1
+value=1f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 4800 -880 0 1 {name=lw41 sig_type=std_logic lab=leak}
+C {devices/lab_pin.sym} 4800 -820 0 1 {name=lw42 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 5050 -850 0 0 {name=Cwnor_mid
+m=1
+value=1f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 5050 -880 0 1 {name=lw43 sig_type=std_logic lab=nor_mid}
+C {devices/lab_pin.sym} 5050 -820 0 1 {name=lw44 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 5300 -850 0 0 {name=Cwtap2
+m=1
+value=1f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 5300 -880 0 1 {name=lw45 sig_type=std_logic lab=tap2}
+C {devices/lab_pin.sym} 5300 -820 0 1 {name=lw46 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 5550 -850 0 0 {name=Cwtap3
+m=1
+value=1f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 5550 -880 0 1 {name=lw47 sig_type=std_logic lab=tap3}
+C {devices/lab_pin.sym} 5550 -820 0 1 {name=lw48 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 3800 -650 0 0 {name=Cwtap4
+m=1
+value=1f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 3800 -680 0 1 {name=lw49 sig_type=std_logic lab=tap4}
+C {devices/lab_pin.sym} 3800 -620 0 1 {name=lw50 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 4050 -650 0 0 {name=Cwtap5
+m=1
+value=1f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 4050 -680 0 1 {name=lw51 sig_type=std_logic lab=tap5}
+C {devices/lab_pin.sym} 4050 -620 0 1 {name=lw52 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 4300 -650 0 0 {name=Cwtap6
+m=1
+value=1f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 4300 -680 0 1 {name=lw53 sig_type=std_logic lab=tap6}
+C {devices/lab_pin.sym} 4300 -620 0 1 {name=lw54 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 4550 -650 0 0 {name=Cwtap7
+m=1
+value=1f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 4550 -680 0 1 {name=lw55 sig_type=std_logic lab=tap7}
+C {devices/lab_pin.sym} 4550 -620 0 1 {name=lw56 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 4800 -650 0 0 {name=Cwtap8
+m=1
+value=1f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 4800 -680 0 1 {name=lw57 sig_type=std_logic lab=tap8}
+C {devices/lab_pin.sym} 4800 -620 0 1 {name=lw58 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 5050 -650 0 0 {name=Cwtap9
+m=1
+value=1f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 5050 -680 0 1 {name=lw59 sig_type=std_logic lab=tap9}
+C {devices/lab_pin.sym} 5050 -620 0 1 {name=lw60 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 5300 -650 0 0 {name=Cwtap10
+m=1
+value=1f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 5300 -680 0 1 {name=lw61 sig_type=std_logic lab=tap10}
+C {devices/lab_pin.sym} 5300 -620 0 1 {name=lw62 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 5550 -650 0 0 {name=Cwtap12
+m=1
+value=1f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 5550 -680 0 1 {name=lw63 sig_type=std_logic lab=tap12}
+C {devices/lab_pin.sym} 5550 -620 0 1 {name=lw64 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 3800 -450 0 0 {name=Cwtap13
+m=1
+value=1f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 3800 -480 0 1 {name=lw65 sig_type=std_logic lab=tap13}
+C {devices/lab_pin.sym} 3800 -420 0 1 {name=lw66 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 4050 -450 0 0 {name=Cwtap14
+m=1
+value=1f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 4050 -480 0 1 {name=lw67 sig_type=std_logic lab=tap14}
+C {devices/lab_pin.sym} 4050 -420 0 1 {name=lw68 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 4300 -450 0 0 {name=Cwtap15
+m=1
+value=1f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 4300 -480 0 1 {name=lw69 sig_type=std_logic lab=tap15}
+C {devices/lab_pin.sym} 4300 -420 0 1 {name=lw70 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 4550 -450 0 0 {name=Cwtap16
+m=1
+value=1f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 4550 -480 0 1 {name=lw71 sig_type=std_logic lab=tap16}
+C {devices/lab_pin.sym} 4550 -420 0 1 {name=lw72 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 4800 -450 0 0 {name=Cwtap17
+m=1
+value=1f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 4800 -480 0 1 {name=lw73 sig_type=std_logic lab=tap17}
+C {devices/lab_pin.sym} 4800 -420 0 1 {name=lw74 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 5050 -450 0 0 {name=Cwtap18
+m=1
+value=1f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 5050 -480 0 1 {name=lw75 sig_type=std_logic lab=tap18}
+C {devices/lab_pin.sym} 5050 -420 0 1 {name=lw76 sig_type=std_logic lab=VSS}

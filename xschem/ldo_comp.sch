@@ -21,25 +21,25 @@ C {lab_pin.sym} -180 -470 0 1 {name=l11 sig_type=std_logic lab=sc}
 C {lab_pin.sym} -220 -500 0 0 {name=l12 sig_type=std_logic lab=psrc}
 C {lab_pin.sym} -180 -530 0 1 {name=l13 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} -180 -500 0 1 {name=l14 sig_type=std_logic lab=VIN}
-T {M1..M4 W=5 L=10  source units, strong inversion for matching} -140 -520 0 0 0.25 0.25 {}
+T {M1 M2 W=5 L=10  source units, strong inversion for matching} -140 -520 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -200 -350 0 0 {name=M5 W=10 L=1 nf=1 mult=1}
 C {lab_pin.sym} -180 -320 0 1 {name=l15 sig_type=std_logic lab=d}
 C {lab_pin.sym} -220 -350 0 0 {name=l16 sig_type=std_logic lab=pcas}
 C {lab_pin.sym} -180 -380 0 1 {name=l17 sig_type=std_logic lab=sc}
 C {lab_pin.sym} -180 -350 0 1 {name=l18 sig_type=std_logic lab=VIN}
-T {M5..M8 W=10 L=1  cascode, matches VSD to the replica} -140 -370 0 0 0.25 0.25 {}
+T {M5 M6 W=10 L=1  cascode, matches VSD to the replica} -140 -370 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -200 -200 0 0 {name=M9 W=12.5 L=1 nf=1 mult=1}
 C {lab_pin.sym} -180 -230 0 1 {name=l19 sig_type=std_logic lab=d}
 C {lab_pin.sym} -220 -200 0 0 {name=l20 sig_type=std_logic lab=ncg}
 C {lab_pin.sym} -180 -170 0 1 {name=l21 sig_type=std_logic lab=x}
 C {lab_pin.sym} -180 -200 0 1 {name=l22 sig_type=std_logic lab=VSS}
-T {M9..M12 W=12.5 L=1  common gate, g_inj about 0.3 mS at 20 uA} -140 -220 0 0 0.25 0.25 {}
+T {M9 M10 W=12.5 L=1  common gate at 10 uA, g_inj about 0.17 mS. More g_inj lifts the outer local loop at 2 mA into the mirror pole} -140 -220 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -200 -50 0 0 {name=M13 W=3 L=10 nf=1 mult=1}
 C {lab_pin.sym} -180 -80 0 1 {name=l23 sig_type=std_logic lab=x}
 C {lab_pin.sym} -220 -50 0 0 {name=l24 sig_type=std_logic lab=nsink}
 C {lab_pin.sym} -180 -20 0 1 {name=l25 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -180 -50 0 1 {name=l26 sig_type=std_logic lab=VSS}
-T {M13..M16 W=3 L=10  sink units, 5 uA each, strong inversion for matching} -140 -70 0 0 0.25 0.25 {}
+T {M13 M14 W=3 L=10  sink units, 5 uA each, strong inversion for matching} -140 -70 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 50 -500 0 0 {name=M2 W=5 L=10 nf=1 mult=1}
 C {lab_pin.sym} 70 -470 0 1 {name=l27 sig_type=std_logic lab=sc}
 C {lab_pin.sym} 30 -500 0 0 {name=l28 sig_type=std_logic lab=psrc}
@@ -60,46 +60,6 @@ C {lab_pin.sym} 70 -80 0 1 {name=l39 sig_type=std_logic lab=x}
 C {lab_pin.sym} 30 -50 0 0 {name=l40 sig_type=std_logic lab=nsink}
 C {lab_pin.sym} 70 -20 0 1 {name=l41 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 70 -50 0 1 {name=l42 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 -500 0 0 {name=M3 W=5 L=10 nf=1 mult=1}
-C {lab_pin.sym} 320 -470 0 1 {name=l43 sig_type=std_logic lab=sc}
-C {lab_pin.sym} 280 -500 0 0 {name=l44 sig_type=std_logic lab=psrc}
-C {lab_pin.sym} 320 -530 0 1 {name=l45 sig_type=std_logic lab=VIN}
-C {lab_pin.sym} 320 -500 0 1 {name=l46 sig_type=std_logic lab=VIN}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 -350 0 0 {name=M7 W=10 L=1 nf=1 mult=1}
-C {lab_pin.sym} 320 -320 0 1 {name=l47 sig_type=std_logic lab=d}
-C {lab_pin.sym} 280 -350 0 0 {name=l48 sig_type=std_logic lab=pcas}
-C {lab_pin.sym} 320 -380 0 1 {name=l49 sig_type=std_logic lab=sc}
-C {lab_pin.sym} 320 -350 0 1 {name=l50 sig_type=std_logic lab=VIN}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 -200 0 0 {name=M11 W=12.5 L=1 nf=1 mult=1}
-C {lab_pin.sym} 320 -230 0 1 {name=l51 sig_type=std_logic lab=d}
-C {lab_pin.sym} 280 -200 0 0 {name=l52 sig_type=std_logic lab=ncg}
-C {lab_pin.sym} 320 -170 0 1 {name=l53 sig_type=std_logic lab=x}
-C {lab_pin.sym} 320 -200 0 1 {name=l54 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 -50 0 0 {name=M15 W=3 L=10 nf=1 mult=1}
-C {lab_pin.sym} 320 -80 0 1 {name=l55 sig_type=std_logic lab=x}
-C {lab_pin.sym} 280 -50 0 0 {name=l56 sig_type=std_logic lab=nsink}
-C {lab_pin.sym} 320 -20 0 1 {name=l57 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 320 -50 0 1 {name=l58 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 550 -500 0 0 {name=M4 W=5 L=10 nf=1 mult=1}
-C {lab_pin.sym} 570 -470 0 1 {name=l59 sig_type=std_logic lab=sc}
-C {lab_pin.sym} 530 -500 0 0 {name=l60 sig_type=std_logic lab=psrc}
-C {lab_pin.sym} 570 -530 0 1 {name=l61 sig_type=std_logic lab=VIN}
-C {lab_pin.sym} 570 -500 0 1 {name=l62 sig_type=std_logic lab=VIN}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 550 -350 0 0 {name=M8 W=10 L=1 nf=1 mult=1}
-C {lab_pin.sym} 570 -320 0 1 {name=l63 sig_type=std_logic lab=d}
-C {lab_pin.sym} 530 -350 0 0 {name=l64 sig_type=std_logic lab=pcas}
-C {lab_pin.sym} 570 -380 0 1 {name=l65 sig_type=std_logic lab=sc}
-C {lab_pin.sym} 570 -350 0 1 {name=l66 sig_type=std_logic lab=VIN}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 550 -200 0 0 {name=M12 W=12.5 L=1 nf=1 mult=1}
-C {lab_pin.sym} 570 -230 0 1 {name=l67 sig_type=std_logic lab=d}
-C {lab_pin.sym} 530 -200 0 0 {name=l68 sig_type=std_logic lab=ncg}
-C {lab_pin.sym} 570 -170 0 1 {name=l69 sig_type=std_logic lab=x}
-C {lab_pin.sym} 570 -200 0 1 {name=l70 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 550 -50 0 0 {name=M16 W=3 L=10 nf=1 mult=1}
-C {lab_pin.sym} 570 -80 0 1 {name=l71 sig_type=std_logic lab=x}
-C {lab_pin.sym} 530 -50 0 0 {name=l72 sig_type=std_logic lab=nsink}
-C {lab_pin.sym} 570 -20 0 1 {name=l73 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 570 -50 0 1 {name=l74 sig_type=std_logic lab=VSS}
 T {replica, sets psrc so the source current equals the sink} 900 -650 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 -500 0 0 {name=M17 W=5 L=10 nf=1 mult=1}
 C {lab_pin.sym} 1020 -470 0 1 {name=l75 sig_type=std_logic lab=rc}
@@ -146,7 +106,7 @@ C {lab_pin.sym} 1920 -380 0 1 {name=l103 sig_type=std_logic lab=ncg}
 C {lab_pin.sym} 1880 -350 0 0 {name=l104 sig_type=std_logic lab=ncg}
 C {lab_pin.sym} 1920 -320 0 1 {name=l105 sig_type=std_logic lab=xr}
 C {lab_pin.sym} 1920 -350 0 1 {name=l106 sig_type=std_logic lab=VSS}
-T {M24 W=5 L=1  same density as M9..M12, so xr sits at x} 1960 -370 0 0 0.25 0.25 {}
+T {M24 W=5 L=1  same density as M9 M10, so xr sits at x} 1960 -370 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1900 -200 0 0 {name=M25 W=20 L=1 nf=1 mult=1}
 C {lab_pin.sym} 1920 -230 0 1 {name=l107 sig_type=std_logic lab=xr}
 C {lab_pin.sym} 1880 -200 0 0 {name=l108 sig_type=std_logic lab=xr}
@@ -202,8 +162,8 @@ C {lab_pin.sym} 2720 -470 0 1 {name=l141 sig_type=std_logic lab=vp1}
 C {lab_pin.sym} 2680 -500 0 0 {name=l142 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 2720 -530 0 1 {name=l143 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 2720 -500 0 1 {name=l144 sig_type=std_logic lab=VIN}
-T {M26 M27 1 uA into a mirror-density diode, vp1 sits at v1} 2760 -520 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2700 -350 0 0 {name=M27 W=1 L=8 nf=1 mult=1}
+T {M26 M27 1 uA into a diode of the gain-stage density, vp1 sits at v1} 2760 -520 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2700 -350 0 0 {name=M27 W=0.62 L=4 nf=1 mult=1}
 C {lab_pin.sym} 2720 -380 0 1 {name=l145 sig_type=std_logic lab=vp1}
 C {lab_pin.sym} 2680 -350 0 0 {name=l146 sig_type=std_logic lab=vp1}
 C {lab_pin.sym} 2720 -320 0 1 {name=l147 sig_type=std_logic lab=VSS}
@@ -211,11 +171,11 @@ C {lab_pin.sym} 2720 -350 0 1 {name=l148 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 -150 0 0 {name=C3 W=22.2 L=22.2 MF=1}
 C {lab_pin.sym} 2700 -180 0 1 {name=l149 sig_type=std_logic lab=vp1}
 C {lab_pin.sym} 2700 -120 0 1 {name=l150 sig_type=std_logic lab=VSS}
-T {outer Cm1, 7 pF in the 1.8 V range and 4.5 pF in the 2.8 V range} -400 150 0 0 0.3 0.3 {}
+T {outer Cm1, 7 pF in the 1.8 V range and 5 pF in the 2.8 V range} -400 150 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -200 300 0 0 {name=C10 W=22.2 L=22.2 MF=1}
 C {lab_pin.sym} -200 270 0 1 {name=l151 sig_type=std_logic lab=VOUT}
 C {lab_pin.sym} -200 330 0 1 {name=l152 sig_type=std_logic lab=x}
-T {C10..C13 1 pF, C14 0.5 pF  fixed part} -140 280 0 0 0.25 0.25 {}
+T {C10..C14 1 pF  fixed part} -140 280 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=C11 W=22.2 L=22.2 MF=1}
 C {lab_pin.sym} 0 270 0 1 {name=l153 sig_type=std_logic lab=VOUT}
 C {lab_pin.sym} 0 330 0 1 {name=l154 sig_type=std_logic lab=x}
@@ -225,19 +185,16 @@ C {lab_pin.sym} 200 330 0 1 {name=l156 sig_type=std_logic lab=x}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 300 0 0 {name=C13 W=22.2 L=22.2 MF=1}
 C {lab_pin.sym} 400 270 0 1 {name=l157 sig_type=std_logic lab=VOUT}
 C {lab_pin.sym} 400 330 0 1 {name=l158 sig_type=std_logic lab=x}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 300 0 0 {name=C14 W=15.7 L=15.7 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 300 0 0 {name=C14 W=22.2 L=22.2 MF=1}
 C {lab_pin.sym} 600 270 0 1 {name=l159 sig_type=std_logic lab=VOUT}
 C {lab_pin.sym} 600 330 0 1 {name=l160 sig_type=std_logic lab=x}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 300 0 0 {name=C15 W=22.2 L=22.2 MF=1}
 C {lab_pin.sym} 900 270 0 1 {name=l161 sig_type=std_logic lab=VOUT}
 C {lab_pin.sym} 900 330 0 1 {name=l162 sig_type=std_logic lab=u}
-T {C15 C16 1 pF, C17 0.5 pF  switched part, parked on xr when out} 960 280 0 0 0.25 0.25 {}
+T {C15 C16 1 pF  switched part, parked on xr when out} 960 280 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 300 0 0 {name=C16 W=22.2 L=22.2 MF=1}
 C {lab_pin.sym} 1100 270 0 1 {name=l163 sig_type=std_logic lab=VOUT}
 C {lab_pin.sym} 1100 330 0 1 {name=l164 sig_type=std_logic lab=u}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 300 0 0 {name=C17 W=15.7 L=15.7 MF=1}
-C {lab_pin.sym} 1300 270 0 1 {name=l165 sig_type=std_logic lab=VOUT}
-C {lab_pin.sym} 1300 330 0 1 {name=l166 sig_type=std_logic lab=u}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 300 0 0 {name=M30 W=4 L=0.5 nf=1 mult=1}
 C {lab_pin.sym} 1620 270 0 1 {name=l167 sig_type=std_logic lab=u}
 C {lab_pin.sym} 1580 300 0 0 {name=l168 sig_type=std_logic lab=range_hb}
@@ -250,38 +207,23 @@ C {lab_pin.sym} 1880 300 0 0 {name=l172 sig_type=std_logic lab=range_h}
 C {lab_pin.sym} 1920 330 0 1 {name=l173 sig_type=std_logic lab=xr}
 C {lab_pin.sym} 1920 300 0 1 {name=l174 sig_type=std_logic lab=VSS}
 T {M31 W=1 L=0.5  park} 1960 280 0 0 0.25 0.25 {}
-T {inner Cm2 with Rz, 8 pF in the 1.8 V range and 1.6 pF in the 2.8 V range} -400 500 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} -200 650 0 0 {name=R1 L=18.3 mult=1}
+T {inner Cm2 with Rz, 3.8 pF in the 1.8 V range and 1.8 pF in the 2.8 V range} -400 500 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} -200 650 0 0 {name=R1 L=30 mult=1}
 C {lab_pin.sym} -200 620 0 1 {name=l175 sig_type=std_logic lab=v2}
 C {lab_pin.sym} -200 680 0 1 {name=l176 sig_type=std_logic lab=z}
 C {lab_pin.sym} -220 650 0 0 {name=l177 sig_type=std_logic lab=VSS}
-T {R1 about 20 kohm  damps the outer local loop, larger lets it ring at full load} -140 630 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 650 0 0 {name=C20 W=28.1 L=28.1 MF=1}
+T {R1 about 33 kohm  its zero lifts the light-load phase, 40 kohm lets the 2.8 V range ring at 2 mA} -140 630 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 650 0 0 {name=C20 W=31.47 L=31.47 MF=1}
 C {lab_pin.sym} 100 620 0 1 {name=l178 sig_type=std_logic lab=z}
 C {lab_pin.sym} 100 680 0 1 {name=l179 sig_type=std_logic lab=v1}
-T {C20 1.6 pF  fixed part, small so v2 follows VIN for PSRR} 160 630 0 0 0.25 0.25 {}
+T {C20 1.8 pF  fixed part, small so v2 follows VIN for PSRR} 160 630 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 900 0 0 {name=C23 W=22.2 L=22.2 MF=1}
 C {lab_pin.sym} 100 870 0 1 {name=l180 sig_type=std_logic lab=z}
 C {lab_pin.sym} 100 930 0 1 {name=l181 sig_type=std_logic lab=w}
-T {C23..C28 1 pF, C29 0.4 pF  switched part, parked on vp1 when out} 160 880 0 0 0.25 0.25 {}
+T {C23 C24 1 pF  switched part, parked on vp1 when out} 160 880 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 900 0 0 {name=C24 W=22.2 L=22.2 MF=1}
 C {lab_pin.sym} 300 870 0 1 {name=l182 sig_type=std_logic lab=z}
 C {lab_pin.sym} 300 930 0 1 {name=l183 sig_type=std_logic lab=w}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 900 0 0 {name=C25 W=22.2 L=22.2 MF=1}
-C {lab_pin.sym} 500 870 0 1 {name=l184 sig_type=std_logic lab=z}
-C {lab_pin.sym} 500 930 0 1 {name=l185 sig_type=std_logic lab=w}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 900 0 0 {name=C26 W=22.2 L=22.2 MF=1}
-C {lab_pin.sym} 700 870 0 1 {name=l186 sig_type=std_logic lab=z}
-C {lab_pin.sym} 700 930 0 1 {name=l187 sig_type=std_logic lab=w}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 900 0 0 {name=C27 W=22.2 L=22.2 MF=1}
-C {lab_pin.sym} 900 870 0 1 {name=l188 sig_type=std_logic lab=z}
-C {lab_pin.sym} 900 930 0 1 {name=l189 sig_type=std_logic lab=w}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 900 0 0 {name=C28 W=22.2 L=22.2 MF=1}
-C {lab_pin.sym} 1100 870 0 1 {name=l190 sig_type=std_logic lab=z}
-C {lab_pin.sym} 1100 930 0 1 {name=l191 sig_type=std_logic lab=w}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 900 0 0 {name=C29 W=14.0 L=14.0 MF=1}
-C {lab_pin.sym} 1300 870 0 1 {name=l192 sig_type=std_logic lab=z}
-C {lab_pin.sym} 1300 930 0 1 {name=l193 sig_type=std_logic lab=w}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1700 900 0 0 {name=M32 W=4 L=0.5 nf=1 mult=1}
 C {lab_pin.sym} 1720 870 0 1 {name=l194 sig_type=std_logic lab=w}
 C {lab_pin.sym} 1680 900 0 0 {name=l195 sig_type=std_logic lab=range_hb}
@@ -294,3 +236,109 @@ C {lab_pin.sym} 1980 900 0 0 {name=l199 sig_type=std_logic lab=range_h}
 C {lab_pin.sym} 2020 930 0 1 {name=l200 sig_type=std_logic lab=vp1}
 C {lab_pin.sym} 2020 900 0 1 {name=l201 sig_type=std_logic lab=VSS}
 T {M33 W=1 L=0.5  park} 2060 880 0 0 0.25 0.25 {}
+T {wire load} -400 1100 0 0 0.3 0.3 {}
+C {devices/capa.sym} -400 1200 0 0 {name=Cwx
+m=1
+value=10f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} -400 1170 0 1 {name=lw0a sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} -400 1230 0 1 {name=lw0b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} -200 1200 0 0 {name=Cwz
+m=1
+value=10f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} -200 1170 0 1 {name=lw1a sig_type=std_logic lab=z}
+C {devices/lab_pin.sym} -200 1230 0 1 {name=lw1b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 0 1200 0 0 {name=Cwu
+m=1
+value=5f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 0 1170 0 1 {name=lw2a sig_type=std_logic lab=u}
+C {devices/lab_pin.sym} 0 1230 0 1 {name=lw2b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 200 1200 0 0 {name=Cww
+m=1
+value=5f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 200 1170 0 1 {name=lw3a sig_type=std_logic lab=w}
+C {devices/lab_pin.sym} 200 1230 0 1 {name=lw3b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 400 1200 0 0 {name=Cwd
+m=1
+value=5f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 400 1170 0 1 {name=lw4a sig_type=std_logic lab=d}
+C {devices/lab_pin.sym} 400 1230 0 1 {name=lw4b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 600 1200 0 0 {name=Cwv1
+m=1
+value=10f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 600 1170 0 1 {name=lw5a sig_type=std_logic lab=v1}
+C {devices/lab_pin.sym} 600 1230 0 1 {name=lw5b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 800 1200 0 0 {name=Cwsc
+m=1
+value=2f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 800 1170 0 1 {name=lw6a sig_type=std_logic lab=sc}
+C {devices/lab_pin.sym} 800 1230 0 1 {name=lw6b sig_type=std_logic lab=VIN}
+C {devices/capa.sym} 1000 1200 0 0 {name=Cwpsrc
+m=1
+value=5f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 1000 1170 0 1 {name=lw7a sig_type=std_logic lab=psrc}
+C {devices/lab_pin.sym} 1000 1230 0 1 {name=lw7b sig_type=std_logic lab=VIN}
+C {devices/capa.sym} 1200 1200 0 0 {name=Cwrc
+m=1
+value=2f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 1200 1170 0 1 {name=lw8a sig_type=std_logic lab=rc}
+C {devices/lab_pin.sym} 1200 1230 0 1 {name=lw8b sig_type=std_logic lab=VIN}
+C {devices/capa.sym} 1400 1200 0 0 {name=Cwpcas
+m=1
+value=5f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 1400 1170 0 1 {name=lw9a sig_type=std_logic lab=pcas}
+C {devices/lab_pin.sym} 1400 1230 0 1 {name=lw9b sig_type=std_logic lab=VIN}
+C {devices/capa.sym} 1600 1200 0 0 {name=Cwncg
+m=1
+value=5f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 1600 1170 0 1 {name=lw10a sig_type=std_logic lab=ncg}
+C {devices/lab_pin.sym} 1600 1230 0 1 {name=lw10b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 1800 1200 0 0 {name=Cwxr
+m=1
+value=5f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 1800 1170 0 1 {name=lw11a sig_type=std_logic lab=xr}
+C {devices/lab_pin.sym} 1800 1230 0 1 {name=lw11b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2000 1200 0 0 {name=Cwxr2
+m=1
+value=2f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 2000 1170 0 1 {name=lw12a sig_type=std_logic lab=xr2}
+C {devices/lab_pin.sym} 2000 1230 0 1 {name=lw12b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2200 1200 0 0 {name=Cwnsink
+m=1
+value=5f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 2200 1170 0 1 {name=lw13a sig_type=std_logic lab=nsink}
+C {devices/lab_pin.sym} 2200 1230 0 1 {name=lw13b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2400 1200 0 0 {name=Cwvp1
+m=1
+value=5f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 2400 1170 0 1 {name=lw14a sig_type=std_logic lab=vp1}
+C {devices/lab_pin.sym} 2400 1230 0 1 {name=lw14b sig_type=std_logic lab=VSS}

@@ -272,3 +272,165 @@ device="wire load estimate"}
 C {devices/lab_pin.sym} 1500 -180 0 1 {name=l85 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} 1500 -120 0 1 {name=l86 sig_type=std_logic lab=VSS}
 T {fb route to the amplifier input} 1500 -60 0 0 0.3 0.3 {}
+T {wire load} 2000 -400 0 0 0.4 0.4 {}
+C {devices/capa.sym} 2000 -250 0 0 {name=CwVOUT
+m=1
+value=5f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 2000 -280 0 1 {name=lw1 sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} 2000 -220 0 1 {name=lw2 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2250 -250 0 0 {name=Cwrange_h
+m=1
+value=5f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 2250 -280 0 1 {name=lw3 sig_type=std_logic lab=range_h}
+C {devices/lab_pin.sym} 2250 -220 0 1 {name=lw4 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2500 -250 0 0 {name=Cwrange_hb
+m=1
+value=5f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 2500 -280 0 1 {name=lw5 sig_type=std_logic lab=range_hb}
+C {devices/lab_pin.sym} 2500 -220 0 1 {name=lw6 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2750 -250 0 0 {name=Cwtap9
+m=1
+value=5f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 2750 -280 0 1 {name=lw7 sig_type=std_logic lab=tap9}
+C {devices/lab_pin.sym} 2750 -220 0 1 {name=lw8 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 3000 -250 0 0 {name=Cwtap14
+m=1
+value=5f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 3000 -280 0 1 {name=lw9 sig_type=std_logic lab=tap14}
+C {devices/lab_pin.sym} 3000 -220 0 1 {name=lw10 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 3250 -250 0 0 {name=Cwtap1
+m=1
+value=1f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 3250 -280 0 1 {name=lw11 sig_type=std_logic lab=tap1}
+C {devices/lab_pin.sym} 3250 -220 0 1 {name=lw12 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 3500 -250 0 0 {name=Cwtap2
+m=1
+value=1f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 3500 -280 0 1 {name=lw13 sig_type=std_logic lab=tap2}
+C {devices/lab_pin.sym} 3500 -220 0 1 {name=lw14 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 3750 -250 0 0 {name=Cwtap3
+m=1
+value=1f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 3750 -280 0 1 {name=lw15 sig_type=std_logic lab=tap3}
+C {devices/lab_pin.sym} 3750 -220 0 1 {name=lw16 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2000 -50 0 0 {name=Cwtap4
+m=1
+value=1f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 2000 -80 0 1 {name=lw17 sig_type=std_logic lab=tap4}
+C {devices/lab_pin.sym} 2000 -20 0 1 {name=lw18 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2250 -50 0 0 {name=Cwtap5
+m=1
+value=1f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 2250 -80 0 1 {name=lw19 sig_type=std_logic lab=tap5}
+C {devices/lab_pin.sym} 2250 -20 0 1 {name=lw20 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2500 -50 0 0 {name=Cwtap6
+m=1
+value=1f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 2500 -80 0 1 {name=lw21 sig_type=std_logic lab=tap6}
+C {devices/lab_pin.sym} 2500 -20 0 1 {name=lw22 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2750 -50 0 0 {name=Cwtap7
+m=1
+value=1f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 2750 -80 0 1 {name=lw23 sig_type=std_logic lab=tap7}
+C {devices/lab_pin.sym} 2750 -20 0 1 {name=lw24 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 3000 -50 0 0 {name=Cwtap8
+m=1
+value=1f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 3000 -80 0 1 {name=lw25 sig_type=std_logic lab=tap8}
+C {devices/lab_pin.sym} 3000 -20 0 1 {name=lw26 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 3250 -50 0 0 {name=Cwtap10
+m=1
+value=1f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 3250 -80 0 1 {name=lw27 sig_type=std_logic lab=tap10}
+C {devices/lab_pin.sym} 3250 -20 0 1 {name=lw28 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 3500 -50 0 0 {name=Cwtap11
+m=1
+value=1f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 3500 -80 0 1 {name=lw29 sig_type=std_logic lab=tap11}
+C {devices/lab_pin.sym} 3500 -20 0 1 {name=lw30 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 3750 -50 0 0 {name=Cwtap12
+m=1
+value=1f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 3750 -80 0 1 {name=lw31 sig_type=std_logic lab=tap12}
+C {devices/lab_pin.sym} 3750 -20 0 1 {name=lw32 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2000 150 0 0 {name=Cwtap13
+m=1
+value=1f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 2000 120 0 1 {name=lw33 sig_type=std_logic lab=tap13}
+C {devices/lab_pin.sym} 2000 180 0 1 {name=lw34 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2250 150 0 0 {name=Cwtap15
+m=1
+value=1f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 2250 120 0 1 {name=lw35 sig_type=std_logic lab=tap15}
+C {devices/lab_pin.sym} 2250 180 0 1 {name=lw36 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2500 150 0 0 {name=Cwtap16
+m=1
+value=1f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 2500 120 0 1 {name=lw37 sig_type=std_logic lab=tap16}
+C {devices/lab_pin.sym} 2500 180 0 1 {name=lw38 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2750 150 0 0 {name=Cwtap17
+m=1
+value=1f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 2750 120 0 1 {name=lw39 sig_type=std_logic lab=tap17}
+C {devices/lab_pin.sym} 2750 180 0 1 {name=lw40 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 3000 150 0 0 {name=Cwtap18
+m=1
+value=1f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 3000 120 0 1 {name=lw41 sig_type=std_logic lab=tap18}
+C {devices/lab_pin.sym} 3000 180 0 1 {name=lw42 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 3250 150 0 0 {name=Cwtap19
+m=1
+value=1f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 3250 120 0 1 {name=lw43 sig_type=std_logic lab=tap19}
+C {devices/lab_pin.sym} 3250 180 0 1 {name=lw44 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 3500 150 0 0 {name=Cwtap20
+m=1
+value=1f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 3500 120 0 1 {name=lw45 sig_type=std_logic lab=tap20}
+C {devices/lab_pin.sym} 3500 180 0 1 {name=lw46 sig_type=std_logic lab=VSS}

@@ -194,17 +194,17 @@ C {devices/lab_pin.sym} 1180 0 0 0 {name=l39 sig_type=std_logic lab=force}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l40 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l41 sig_type=std_logic lab=VSS}
 T {M8 range 0 while VDDL is low} 1140 45 0 0 0.2 0.2 {}
-C {devices/capa.sym} 600 200 0 0 {name=Cw1
+C {devices/capa.sym} 600 200 0 0 {name=Cwqb
 m=1
-value=2f}
+value=5f}
 C {devices/lab_pin.sym} 600 170 0 1 {name=l42 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 600 230 0 1 {name=l43 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 900 200 0 0 {name=Cw2
+C {devices/capa.sym} 900 200 0 0 {name=Cwq
 m=1
-value=2f}
+value=10f}
 C {devices/lab_pin.sym} 900 170 0 1 {name=l44 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 900 230 0 1 {name=l45 sig_type=std_logic lab=VSS}
-T {Cw1 Cw2 estimated wire load} 510 260 0 0 0.2 0.2 {}
+T {wire load} 510 260 0 0 0.2 0.2 {}
 T {deglitch RC} 1440 -320 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1500 -200 0 0 {name=R4
 L=240
@@ -657,3 +657,151 @@ C {devices/lab_pin.sym} 920 770 0 1 {name=l145 sig_type=std_logic lab=force}
 C {devices/lab_pin.sym} 880 800 0 0 {name=l146 sig_type=std_logic lab=detect_b}
 C {devices/lab_pin.sym} 920 830 0 1 {name=l147 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 920 800 0 1 {name=l148 sig_type=std_logic lab=VSS}
+T {wire load} 3800 -600 0 0 0.4 0.4 {}
+C {devices/capa.sym} 3800 -450 0 0 {name=CwVIN
+m=1
+value=20f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 3800 -480 0 1 {name=lw1 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 3800 -420 0 1 {name=lw2 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 4050 -450 0 0 {name=CwVDDL
+m=1
+value=10f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 4050 -480 0 1 {name=lw3 sig_type=std_logic lab=VDDL}
+C {devices/lab_pin.sym} 4050 -420 0 1 {name=lw4 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 4300 -450 0 0 {name=CwRANGE
+m=1
+value=10f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 4300 -480 0 1 {name=lw5 sig_type=std_logic lab=RANGE}
+C {devices/lab_pin.sym} 4300 -420 0 1 {name=lw6 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 4550 -450 0 0 {name=Cwrange_h
+m=1
+value=30f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 4550 -480 0 1 {name=lw7 sig_type=std_logic lab=range_h}
+C {devices/lab_pin.sym} 4550 -420 0 1 {name=lw8 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 4800 -450 0 0 {name=Cwrange_hb
+m=1
+value=30f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 4800 -480 0 1 {name=lw9 sig_type=std_logic lab=range_hb}
+C {devices/lab_pin.sym} 4800 -420 0 1 {name=lw10 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 5050 -450 0 0 {name=Cwrange_lb
+m=1
+value=10f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 5050 -480 0 1 {name=lw11 sig_type=std_logic lab=range_lb}
+C {devices/lab_pin.sym} 5050 -420 0 1 {name=lw12 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 5300 -450 0 0 {name=Cwschmitt
+m=1
+value=10f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 5300 -480 0 1 {name=lw13 sig_type=std_logic lab=schmitt}
+C {devices/lab_pin.sym} 5300 -420 0 1 {name=lw14 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 5550 -450 0 0 {name=Cwforce
+m=1
+value=10f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 5550 -480 0 1 {name=lw15 sig_type=std_logic lab=force}
+C {devices/lab_pin.sym} 5550 -420 0 1 {name=lw16 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 3800 -250 0 0 {name=Cwslow
+m=1
+value=5f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 3800 -280 0 1 {name=lw17 sig_type=std_logic lab=slow}
+C {devices/lab_pin.sym} 3800 -220 0 1 {name=lw18 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 4050 -250 0 0 {name=Cwbuffer
+m=1
+value=5f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 4050 -280 0 1 {name=lw19 sig_type=std_logic lab=buffer}
+C {devices/lab_pin.sym} 4050 -220 0 1 {name=lw20 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 4300 -250 0 0 {name=Cwdetect
+m=1
+value=5f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 4300 -280 0 1 {name=lw21 sig_type=std_logic lab=detect}
+C {devices/lab_pin.sym} 4300 -220 0 1 {name=lw22 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 4550 -250 0 0 {name=Cwdetect_b
+m=1
+value=5f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 4550 -280 0 1 {name=lw23 sig_type=std_logic lab=detect_b}
+C {devices/lab_pin.sym} 4550 -220 0 1 {name=lw24 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 4800 -250 0 0 {name=Cwpulldown_1
+m=1
+value=1f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 4800 -280 0 1 {name=lw25 sig_type=std_logic lab=pulldown_1}
+C {devices/lab_pin.sym} 4800 -220 0 1 {name=lw26 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 5050 -250 0 0 {name=Cwpulldown_2
+m=1
+value=1f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 5050 -280 0 1 {name=lw27 sig_type=std_logic lab=pulldown_2}
+C {devices/lab_pin.sym} 5050 -220 0 1 {name=lw28 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 5300 -250 0 0 {name=Cwlatch_p
+m=1
+value=1f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 5300 -280 0 1 {name=lw29 sig_type=std_logic lab=latch_p}
+C {devices/lab_pin.sym} 5300 -220 0 1 {name=lw30 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 5550 -250 0 0 {name=Cwrc_1
+m=1
+value=1f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 5550 -280 0 1 {name=lw31 sig_type=std_logic lab=rc_1}
+C {devices/lab_pin.sym} 5550 -220 0 1 {name=lw32 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 3800 -50 0 0 {name=Cwrc_2
+m=1
+value=1f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 3800 -80 0 1 {name=lw33 sig_type=std_logic lab=rc_2}
+C {devices/lab_pin.sym} 3800 -20 0 1 {name=lw34 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 4050 -50 0 0 {name=Cwschmitt_p
+m=1
+value=1f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 4050 -80 0 1 {name=lw35 sig_type=std_logic lab=schmitt_p}
+C {devices/lab_pin.sym} 4050 -20 0 1 {name=lw36 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 4300 -50 0 0 {name=Cwschmitt_n
+m=1
+value=1f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 4300 -80 0 1 {name=lw37 sig_type=std_logic lab=schmitt_n}
+C {devices/lab_pin.sym} 4300 -20 0 1 {name=lw38 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 4550 -50 0 0 {name=Cwdetect_1
+m=1
+value=1f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 4550 -80 0 1 {name=lw39 sig_type=std_logic lab=detect_1}
+C {devices/lab_pin.sym} 4550 -20 0 1 {name=lw40 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 4800 -50 0 0 {name=Cwdetect_2
+m=1
+value=1f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 4800 -80 0 1 {name=lw41 sig_type=std_logic lab=detect_2}
+C {devices/lab_pin.sym} 4800 -20 0 1 {name=lw42 sig_type=std_logic lab=VSS}

@@ -317,4 +317,5 @@ C {devices/lab_pin.sym} 1900 -120 0 1 {name=l71 sig_type=std_logic lab=VIN}
 T {Both wire loads return to VIN because the
 routes run over the pass device's nwell.
 v2 about 300 um of met1/met2, VOUT the strap
-across the pass array and capacitor} 1700 -40 0 0 0.3 0.3 {}
+across the pass array and capacitor.
+VIN is their return and carries none.} 1700 -40 0 0 0.3 0.3 {}

@@ -9,12 +9,18 @@ The loop has three stages: a PMOS-input error amplifier, an NMOS common-source s
 pass device. It is compensated by reverse nested Miller capacitors. The inner capacitor Cm2 (with Rz)
 sits across the second stage. The outer capacitor Cm1 runs from VOUT through an inverting common-gate
 current buffer into the amplifier's mirror, because the path from v1 to VOUT is non-inverting. Both
-capacitors have a fixed part and a part that the range bit switches in for the 1.8 V range.
+capacitors have a fixed part and a part that the range bit switches in for the 1.8 V range. The
+amplifier's tail follows the load through a small copy of the pass device, so gm1 is low at light load,
+where the loop margin is tight, and high at 2 mA, where PSRR is wanted. A window comparator (ldo_clamp)
+sinks VOUT when fb is well above VREF and pushes v1 when it is well below, which carries the loop through
+fast load edges and range changes without wind-up.
 
 ```
  VREF ──►(+) ldo_ea ──v1──► ldo_gain ──v2──► ldo_pass ──┬──► VOUT ── ldo_cout (400 pF)
- fb ─────(−)    ▲   ▲         │  inner Cm2 + Rz         │
+ fb ─────(−)    ▲   ▲  ▲      │  inner Cm2 + Rz   │     │
+                │   │  └── tail follows v2 ◄──────┘     │
                 │   └─ mirror ◄── current buffer ◄── outer Cm1 (ldo_comp, switched)
+                ├─ ldo_clamp: sink on VOUT, push and pull on v1 outside a window around VREF
                 └────────── fb ◄── ldo_divider (taps by range) ◄──┘
  ldo_bias ──► pbias, nbias; start-up; VIN-ready hold of v1 and the pass gate
  RANGE (VDDL logic) ──► ldo_level_shifter ──► range_h, range_hb ──► divider taps, Cm1 and Cm2 switches
@@ -22,51 +28,86 @@ capacitors have a fixed part and a part that the range bit switches in for the 1
 
 ## Results
 
-Figures from `signoff run signoff/orr_dual_range_ldo.toml` (kind models) on the schematic netlists with estimated wire loads, at tt, ss_cold and ff_hot and at the VIN, VDDL and temperature ends each row names. "Worst" is the worst value over those conditions, and "Where" the condition that gave it. The table is copied from that run's `spec/table.md`. No figure comes from an extracted layout or from the model yet.
+Figures from `signoff run signoff/orr_dual_range_ldo.toml` (kind models) on the schematic netlists with estimated wire loads on every net, at tt, ss_cold and ff_hot and at the VIN, VDDL and temperature ends each row names. "Worst" is the worst value over those conditions, and "Where" the condition that gave it. The table is copied from that run's `spec/table.md`. No figure comes from an extracted layout or from the model yet.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| 1.8 V range: worst output error from 1.8 V, 0.05 to 2 mA | at most 2 | 0.74011 | % | ss_cold temp=85 vdd=3.6 | met on the schematic |
-| 2.8 V range: worst output error from 2.8 V, 0.05 to 2 mA | at most 2 | 0.19464 | % | ff_hot temp=85 vdd=3.6 | met on the schematic |
-| 2.8 V range at VIN 3.1 V and 2 mA: output error of every mismatch run | at most 2.5 | 1.7701 | % | ss_cold temp=-20 vdd=3.1 sample 31 | met on the schematic |
-| phase margin, 1.8 V range, 0.05 mA | at least 50 | 55.842 | deg | ff_hot temp=85 vdd=3.6 | met on the schematic |
-| phase margin, 1.8 V range, 2 mA | at least 50 | 85.122 | deg | ff_hot temp=85 vdd=3.6 | met on the schematic |
-| phase margin, 2.8 V range, 0.05 mA | at least 50 | 79.707 | deg | ff_hot temp=85 vdd=3.1 | met on the schematic |
-| phase margin, 2.8 V range, 2 mA | at least 50 | 89.84 | deg | ff_hot temp=85 vdd=3.1 | met on the schematic |
-| gain margin, 1.8 V range, 0.05 mA | at least 10 | 39.625 | dB | ff_hot temp=85 vdd=3.6 | met on the schematic |
-| gain margin, 1.8 V range, 2 mA | at least 10 | 32.563 | dB | ff_hot temp=85 vdd=3.6 | met on the schematic |
-| gain margin, 2.8 V range, 0.05 mA | at least 10 | 22.548 | dB | ff_hot temp=85 vdd=3.6 | met on the schematic |
-| gain margin, 2.8 V range, 2 mA | at least 10 | 23.614 | dB | ff_hot temp=85 vdd=3.6 | met on the schematic |
-| 1.8 V range: output deviation, 0.05 to 2 mA in 10 us | at most 200 | 98.78 | mV | ss_cold temp=85 | met on the schematic |
-| 1.8 V range: output deviation, 2 to 0.05 mA in 10 us | at most 200 | 107.9 | mV | ss_cold temp=85 | met on the schematic |
-| 2.8 V range: output deviation, 0.05 to 2 mA in 10 us | at most 200 | 30.735 | mV | ss_cold temp=85 | met on the schematic |
-| 2.8 V range: output deviation, 2 to 0.05 mA in 10 us | at most 200 | 41.765 | mV | ss_cold temp=85 | met on the schematic |
-| PSRR at 10 kHz, 2 mA, VIN 3.3 V, 2.8 V range | at least 30 | 31.052 | dB | ss_cold temp=85 vdd=3.3 | met on the schematic |
-| 1.8 V to 2.8 V range change at 0.05 mA: time to stay within 1% of 2.8 V | at most 20 | 6.4738 | us | ss_cold temp=85 vdd=3.1 vddl=1.62 | met on the schematic |
-| 1.8 V to 2.8 V range change at 0.05 mA: highest output | at most 3 | 2.7987 | V | ss_cold temp=-20 vdd=3.1 vddl=1.62 | met on the schematic |
-| supply current at no load, taken from a transient | at most 80 | 68.01 | uA | tt | met on the schematic |
-| whole regulator at typical: worst settled error through load steps in both ranges and a range change | at most 2 | 0.054052 | % | tt | met on the schematic |
-| power-up from a VIN ramp with its self-biased bias: output error at the end, 1.8 V range | at most 2 | 0.085075 | % | ff_hot temp=85 | met on the schematic |
-| power-up from a VIN ramp with its self-biased bias: output error at the end, 2.8 V range | at most 2 | 0.11169 | % | ff_hot temp=85 | met on the schematic |
+| 1.8 V range: worst output error from 1.8 V, 0.05 to 2 mA | at most 2 | 0.41607 | % | ss_cold temp=85 vdd=3.6 | met on the schematic |
+| 2.8 V range: worst output error from 2.8 V, 0.05 to 2 mA | at most 2 | 0.27053 | % | ff_hot temp=85 vdd=3.6 | met on the schematic |
+| 2.8 V range at VIN 3.1 V and 2 mA: output error of every mismatch run | at most 2.5 | 1.1948 | % | ss_cold temp=-20 vdd=3.1 sample 28 | met on the schematic |
+| phase margin, 1.8 V range, 0.05 mA | at least 50 | 70.51 | deg | ff_hot temp=85 vdd=3.6 | met on the schematic |
+| phase margin, 1.8 V range, 2 mA | at least 50 | 87.078 | deg | ff_hot temp=85 vdd=3.1 | met on the schematic |
+| phase margin, 2.8 V range, 0.05 mA | at least 50 | 79.018 | deg | ff_hot temp=85 vdd=3.1 | met on the schematic |
+| phase margin, 2.8 V range, 2 mA | at least 50 | 89.758 | deg | ff_hot temp=85 vdd=3.1 | met on the schematic |
+| gain margin, 1.8 V range, 0.05 mA | at least 10 | 47.156 | dB | ff_hot temp=-20 vdd=3.1 | met on the schematic |
+| gain margin, 1.8 V range, 2 mA | at least 10 | 27.5 | dB | ff_hot temp=-20 vdd=3.6 | met on the schematic |
+| gain margin, 2.8 V range, 0.05 mA | at least 10 | 33.673 | dB | ff_hot temp=85 vdd=3.1 | met on the schematic |
+| gain margin, 2.8 V range, 2 mA | at least 10 | 24.273 | dB | ff_hot temp=-20 vdd=3.6 | met on the schematic |
+| 1.8 V range: output deviation, 0.05 to 2 mA in 10 us | at most 200 | 41.255 | mV | ss_cold temp=85 | met on the schematic |
+| 1.8 V range: output deviation, 2 to 0.05 mA in 10 us | at most 200 | 48.283 | mV | ss_cold temp=85 | met on the schematic |
+| 2.8 V range: output deviation, 0.05 to 2 mA in 10 us | at most 200 | 30.081 | mV | ss_cold temp=85 | met on the schematic |
+| 2.8 V range: output deviation, 2 to 0.05 mA in 10 us | at most 200 | 36.952 | mV | ss_cold temp=85 | met on the schematic |
+| PSRR at 10 kHz, 2 mA, VIN 3.3 V, 2.8 V range | at least 30 | 35.042 | dB | ss_cold temp=85 vdd=3.3 | met on the schematic |
+| 1.8 V to 2.8 V range change at 0.05 mA: time to stay within 1% of 2.8 V | at most 20 | 5.8674 | us | ss_cold temp=85 vdd=3.1 vddl=1.62 | met on the schematic |
+| 1.8 V to 2.8 V range change at 0.05 mA: highest output | at most 3 | 2.798 | V | ss_cold temp=-20 vdd=3.1 vddl=1.62 | met on the schematic |
+| supply current at no load, taken from a transient | at most 80 | 56.653 | uA | tt | met on the schematic |
+| whole regulator at typical: worst settled error through load steps in both ranges and a range change | at most 2 | 0.095823 | % | tt | met on the schematic |
+| power-up from a VIN ramp with its self-biased bias: output error at the end, 1.8 V range | at most 2 | 0.1618 | % | ff_hot temp=85 | met on the schematic |
+| power-up from a VIN ramp with its self-biased bias: output error at the end, 2.8 V range | at most 2 | 0.17893 | % | ff_hot temp=85 | met on the schematic |
 | load-step deviation of the SystemVerilog model against the transistors, worst of the four steps | at most 20 |  | % |  | not measured |
-| PSRR at 1 MHz, 2 mA, 1.8 V range | at least 20 | -1.1241 | dB | ff_hot | missed on the schematic (stretch) |
-| PSRR at 1 MHz, 2 mA, 2.8 V range | at least 20 | 2.2573 | dB | ss_cold | missed on the schematic (stretch) |
-| output noise from .noise, 10 Hz to 100 kHz, 2 mA, 1.8 V range, noiseless reference | at most 100 | 176.65 | uVrms | tt | missed on the schematic (stretch) |
-| output noise from .noise, 10 Hz to 100 kHz, 2 mA, 2.8 V range, noiseless reference | at most 100 | 273.3 | uVrms | tt | missed on the schematic (stretch) |
-| 1.8 V range: output peak on a 10 us VIN ramp | at most 1.98 | 1.8154 | V | ff_hot temp=85 | met on the schematic |
-| 1.8 V range: output peak on a 100 us VIN ramp | at most 1.98 | 1.8447 | V | tt temp=85 | met on the schematic |
-| 2.8 V range: output peak on a 10 us VIN ramp | at most 3 | 2.7987 | V | ss_cold temp=-20 | met on the schematic |
-| 2.8 V range: output peak on a 100 us VIN ramp | at most 3 | 2.8077 | V | tt temp=85 | met on the schematic |
-| power-up with VDDL held at 0: output peak | at most 1.98 | 1.8154 | V | ff_hot | met on the schematic |
-| VDDL and RANGE fall from 1 while VIN stays: output afterwards | at most 1.98 | 1.7996 | V | ss_cold | met on the schematic |
-| power-up with RANGE left open: output peak | at most 1.98 | 1.8154 | V | ff_hot | met on the schematic |
-| 1.8 V range: output peak under RANGE pulses of 50 ns to 1 us | at most 1.98 | 1.7996 | V | ss_cold temp=-20 | met on the schematic |
-| 1.8 V range, 0.05 mA: next peak over first peak after a 1 uA, 20 ns load kick | at most 0.3 | 0.27357 |  | ff_hot temp=85 vdd=3.6 | met on the schematic |
-| 1.8 V range, 2 mA: next peak over first peak after a 1 uA, 20 ns load kick | at most 0.3 | 0.065465 |  | ff_hot temp=85 vdd=3.6 | met on the schematic |
-| 2.8 V range, 0.05 mA: next peak over first peak after a 1 uA, 20 ns load kick | at most 0.3 | 0.25665 |  | ff_hot temp=85 vdd=3.6 | met on the schematic |
-| 2.8 V range, 2 mA: next peak over first peak after a 1 uA, 20 ns load kick | at most 0.3 | 0.27018 |  | ff_hot temp=-20 vdd=3.6 | met on the schematic |
+| PSRR at 1 MHz, 2 mA, 1.8 V range | at least 20 | 5.5978 | dB | ff_hot | missed on the schematic (stretch) |
+| PSRR at 1 MHz, 2 mA, 2.8 V range | at least 20 | 3.6824 | dB | ss_cold | missed on the schematic (stretch) |
+| output noise from .noise, 10 Hz to 100 kHz, 2 mA, 1.8 V range, noiseless reference | at most 100 | 89.296 | uVrms | ff_hot | met on the schematic (stretch) |
+| output noise from .noise, 10 Hz to 100 kHz, 2 mA, 2.8 V range, noiseless reference | at most 100 | 138.37 | uVrms | ff_hot | missed on the schematic (stretch) |
+| pass device alone: current at VSD 0.24 V and VSG 2.4 V (dropout in the 2.8 V range at VIN 3.1 V) | at least 2 | 2.7667 | mA | ss_cold temp=85 vdd=3.1 | met on the schematic |
+| pass device alone: gm at 2 mA with VOUT at 1.8 V | at most 8 | 7.6556 | mS | ff_hot temp=-20 vdd=3.6 | met on the schematic |
+| pass device alone: gm at 2 mA with VOUT at 2.8 V | at most 8 | 6.7835 | mS | ff_hot temp=-20 vdd=3.6 | met on the schematic |
+| pass device alone: gate capacitance at 1 MHz at the dropout point, with its wire load | at most 1 | 0.2723 | pF | ff_hot temp=-20 vdd=3.1 | met on the schematic |
+| divider with the amplifier input as load: fb pole in the 1.8 V range, res_xhigh_po temperature coefficient restored | at least 7 | 8.4913 | MHz | ss_cold temp=-20 | met on the schematic |
+| divider with the amplifier input as load: fb pole in the 2.8 V range, res_xhigh_po temperature coefficient restored | at least 7 | 7.4148 | MHz | ss_cold temp=-20 | met on the schematic |
+| divider ratio error in the 1.8 V range, sigma over the mismatch runs | at most 0.15 | 0.070841 | % | tt, sigma of 40 samples | met on the schematic |
+| divider ratio error in the 2.8 V range, sigma over the mismatch runs | at most 0.15 | 0.13821 | % | tt, sigma of 40 samples | met on the schematic |
+| range latch toward range 1: NMOS over PMOS current with the node at VIN/2 | at least 5 | 10.301 |  | ss_cold temp=-20 vdd=3.6 vddl=1.62 | met on the schematic |
+| range latch toward range 0: NMOS over PMOS current with the node at VIN/2 | at least 5 | 18.243 |  | ss_cold temp=-20 vdd=3.6 vddl=1.62 | met on the schematic |
+| level shifter with its switch loads: delay from RANGE rising to range_h | at least 1.5, at most 4 | 1.7788 | us | ff_hot temp=-20 vdd=3.6 | met on the schematic |
+| level shifter with its switch loads: delay from RANGE falling to range_h | at least 1.5, at most 4 | 1.6489 | us | ff_hot temp=-20 vdd=3.6 | met on the schematic |
+| level shifter with its switch loads: lowest range_hb under a 1 us RANGE pulse | at least 2.8 | 3.1 | V | ff_hot temp=-20 vdd=3.1 | met on the schematic |
+| 1.8 V range: output peak on a 10 us VIN ramp | at most 1.98 | 1.7991 | V | ss_cold temp=-20 | met on the schematic |
+| 1.8 V range: output peak on a 100 us VIN ramp | at most 1.98 | 1.816 | V | ss_cold temp=85 | met on the schematic |
+| 2.8 V range: output peak on a 10 us VIN ramp | at most 3 | 2.9625 | V | tt temp=-20 | met on the schematic |
+| 2.8 V range: output peak on a 100 us VIN ramp | at most 3 | 2.8085 | V | ss_cold temp=85 | met on the schematic |
+| power-up with VDDL held at 0: output peak | at most 1.98 | 1.7991 | V | ss_cold | met on the schematic |
+| VDDL and RANGE fall from 1 while VIN stays: output afterwards | at most 1.98 | 1.7991 | V | ss_cold | met on the schematic |
+| power-up with RANGE left open: output peak | at most 1.98 | 1.7991 | V | ss_cold | met on the schematic |
+| 1.8 V range: output peak under RANGE pulses of 50 ns to 1 us | at most 1.98 | 1.7991 | V | ss_cold temp=-20 | met on the schematic |
+| 1.8 V range, 0.05 mA: next peak over first peak after a 1 uA, 20 ns load kick | at most 0.2 | 0.17939 |  | ff_hot temp=85 vdd=3.6 | met on the schematic |
+| 1.8 V range, 2 mA: next peak over first peak after a 1 uA, 20 ns load kick | at most 0.2 | 0.057444 |  | ff_hot temp=85 vdd=3.1 | met on the schematic |
+| 2.8 V range, 0.05 mA: next peak over first peak after a 1 uA, 20 ns load kick | at most 0.2 | 0.18579 |  | ff_hot temp=85 vdd=3.1 | met on the schematic |
+| 2.8 V range, 2 mA: next peak over first peak after a 1 uA, 20 ns load kick | at most 0.2 | 0.15633 |  | ss_cold temp=-20 vdd=3.6 | met on the schematic |
 | PMOS bias unit current, 1.0 uA at typical | at least 0.7, at most 1.5 | 0.76396 | uA | ss_cold temp=-20 vdd=3.1 | met on the schematic |
 | NMOS bias unit current, 1.0 uA at typical | at least 0.7, at most 1.5 | 0.77564 | uA | ss_cold temp=-20 vdd=3.1 | met on the schematic |
+| 1.8 V range: lowest output, 0.05 to 2 mA in 1 us | at least 1.62 | 1.633 | V | ss_cold temp=85 | met on the schematic |
+| 1.8 V range: highest output, 0.05 to 2 mA in 1 us | at most 1.98 | 1.8008 | V | tt temp=85 | met on the schematic |
+| 1.8 V range: time from the start of the edge to stay within 1% of 1.8 V, 0.05 to 2 mA in 1 us | at most 10 | 1.87 | us | ss_cold temp=85 | met on the schematic |
+| 1.8 V range: lowest output, 2 to 0.05 mA in 1 us | at least 1.62 | 1.7955 | V | ff_hot temp=85 | met on the schematic |
+| 1.8 V range: highest output, 2 to 0.05 mA in 1 us | at most 1.98 | 1.9137 | V | ss_cold temp=-20 | met on the schematic |
+| 1.8 V range: time from the start of the edge to stay within 1% of 1.8 V, 2 to 0.05 mA in 1 us | at most 10 | 3.33 | us | ss_cold temp=85 | met on the schematic |
+| 2.8 V range: lowest output, 0.05 to 2 mA in 1 us | at least 2.52 | 2.6897 | V | ss_cold temp=85 | met on the schematic |
+| 2.8 V range: highest output, 0.05 to 2 mA in 1 us | at most 3 | 2.8013 | V | tt temp=85 | met on the schematic |
+| 2.8 V range: time from the start of the edge to stay within 1% of 2.8 V, 0.05 to 2 mA in 1 us | at most 10 | 2.07 | us | ss_cold temp=85 | met on the schematic |
+| 2.8 V range: lowest output, 2 to 0.05 mA in 1 us | at least 2.52 | 2.795 | V | ff_hot temp=85 | met on the schematic |
+| 2.8 V range: highest output, 2 to 0.05 mA in 1 us | at most 3 | 2.9627 | V | ss_cold temp=85 | met on the schematic |
+| 2.8 V range: time from the start of the edge to stay within 1% of 2.8 V, 2 to 0.05 mA in 1 us | at most 10 | 2.91 | us | ss_cold temp=85 | met on the schematic |
+| 2.8 V to 1.8 V range change at 0.05 mA: time to stay within 1% of 1.8 V | at most 20 | 7.8683 | us | ss_cold temp=-20 | met on the schematic |
+| 2.8 V to 1.8 V range change at 0.05 mA: lowest output | at least 1.62 | 1.7075 | V | ss_cold temp=-20 | met on the schematic |
+| 2.8 V to 1.8 V range change at 2 mA: time to stay within 1% of 1.8 V | at most 20 | 4.8251 | us | ss_cold temp=-20 | met on the schematic |
+| 2.8 V to 1.8 V range change at 2 mA: lowest output | at least 1.62 | 1.7457 | V | ff_hot temp=85 | met on the schematic |
+| 1.8 V to 2.8 V range change at 2 mA: time to stay within 1% of 2.8 V | at most 20 | 5.5485 | us | ss_cold temp=85 | met on the schematic |
+| 1.8 V to 2.8 V range change at 2 mA: highest output | at most 3 | 2.8013 | V | tt temp=85 | met on the schematic |
+| VIN up in 1 us from an all-zero state: time for the PMOS bias unit current to stay above 90% of its final value | at most 5 | 1 | us | ss_cold temp=85 | met on the schematic |
+| VIN up in 1 us from an all-zero state: time for the NMOS bias unit current to stay above 90% of its final value | at most 5 | 1.028 | us | ss_cold temp=85 | met on the schematic |
+| VIN up in 1 us from an all-zero state: output error at the end, 1.8 V range | at most 2 | 0.1618 | % | ff_hot temp=85 | met on the schematic |
+| VIN up in 1 us from an all-zero state: output error at the end, 2.8 V range | at most 2 | 0.17893 | % | ff_hot temp=85 | met on the schematic |
 | devices whose .noise contribution is negative or NaN, in either range | at most 0 | 7 |  | ss_cold | missed on the schematic |
 
 ## Using it
@@ -79,7 +120,10 @@ make test    # unit tests of the measurements, then signoff run on every corner
 ```
 
 `make corners` runs the specification rows at every corner and `make mc` the 40-run fixed-seed mismatch
-set of the yield row. `make netlists` only netlists the xschem leaves into `build/netlist/`.
+set of the yield row. `make crossings` runs the block benches and the short whole-regulator benches at
+the crossings of the specification's ranges, outside CI (about 17 minutes on 2 cores), and
+`doc/verification.rst` records what they gave. `make netlists` only netlists the xschem leaves into
+`build/netlist/`.
 
 The project needs the SKY130 kit (sky130A under PDK_ROOT) and these tools: xschem, ngspice, Python 3 with
 NumPy and pytest, GNU make, and `signoff`, the sign-off command. `.ci/run` installs the Python packages
@@ -103,8 +147,8 @@ SIGNOFF OPEN: what is not met or not built stands in `signoff/pending`, which `m
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells, one block a file |
-| `netlist/` | `ldo_core.spice` (amplifier, second stage and compensation) and the whole IP |
-| `benches/` | ngspice decks, one per group of rows, and `measure.py`, which turns their output into figures |
+| `netlist/` | `ldo_core.spice` (amplifier, second stage, compensation and output window) and the whole IP |
+| `benches/` | ngspice decks, one per group of rows, `measure.py`, which turns their output into figures, block benches in `blocks/` and the crossings configuration |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests of the measurements and the planted faults |
-| `doc/` | design review and design notes |
+| `doc/` | design review, design notes and verification records |
