@@ -209,11 +209,10 @@ def margins(freq, loop):
     crossing; where it never does, it is the least attenuation found above the first crossing.
     The sign is read one decade of gain below the first crossing (20 dB, or at the lowest frequency
     for a loop with less gain), where a negative-feedback return ratio behaves as an integrator and
-    lags by 0 to 180 degrees. A loop of the wrong sign
-    leads there, and its numbers would read as a margin of 180 degrees more, so it fails. The DC
-    phase is not used, because the load-following tail gives the loop broken at fb a slow open-loop
-    pole in the right half plane, which starts it at -180 degrees. Closed-loop stability is judged
-    by the kick rows."""
+    lags by 0 to 180 degrees. A loop of the wrong sign leads there, and its numbers would read as a
+    margin of 180 degrees more, so it fails. The DC phase is not used, because the load-following
+    tail gives the loop broken at fb a slow open-loop pole in the right half plane, which starts it
+    at -180 degrees. Closed-loop stability is judged by the kick rows."""
     mag = 20 * np.log10(np.abs(loop))
     if mag[0] <= 0:
         raise MeasureError('loop gain below 1 at the lowest frequency')
