@@ -127,7 +127,9 @@ that pole up and brought the ratio to 0.12. More injection conductance made it w
 common-gate devices in weak inversion (W=40 L=0.5) the ratio rose to 0.46, because the buffer's input
 pole g_inj / Cm1 had been rolling the local loop off above its crossover. The buffer now has two units
 (10 uA) instead of four, which lowers g_inj to about 0.17 mS and saves 10 uA. These runs were scratch
-decks of the whole regulator with the load of benches/load.inc.
+decks of the whole regulator with the load of benches/load.inc. Cm2 of 1.8 pF in the 2.8 V range still gave a
+ratio of 0.207 at ff_hot, -20 C, 3.6 V in the first signoff run of the new core, and 2 pF brings the worst
+to 0.156 (signoff run of the models configuration).
 
 Light-load margin against PSRR
 ------------------------------
@@ -166,9 +168,11 @@ A 0.05 to 2 mA step with a 1 us edge pulled the 1.8 V output to 0.02 V and then 
 and the first stage's mirror cannot add more than its own bias to v1. On the recovery the Cm1 path pulled
 v1 to 0.2 V faster than the second stage could lift v2, so Cm2 dragged the pass gate fully on. A 1 us
 release overshot 1.98 V at every corner for the same reason in the other direction. Cm2 in the 1.8 V range
-is now 3.8 pF instead of 8 pF, the load-following tail speeds the turn-on, and a window comparator
-(ldo_clamp) acts only when fb is more than about 12 mV from VREF. Above the window it sinks VOUT with an
-NMOS and pulls v1 down with it, below the window it pushes up to 6 uA into v1.
+is now 4 pF instead of 8 pF, the load-following tail speeds the turn-on, and a window comparator
+(ldo_clamp) acts only when fb is well away from VREF. About 40 mV above VREF at fb it sinks VOUT with an
+NMOS and pulls v1 down with it, and about 50 mV below (at light load) it pushes 3 to 6 uA into v1. These
+thresholds come from a DC sweep of ldo_clamp alone, driven by ldo_bias, at tt, ss and ff, made for the
+review of the change (R24).
 
 Push of the window overshoots after power-up
 --------------------------------------------

@@ -20,7 +20,7 @@ C {lab_pin.sym} 20 -370 0 1 {name=l1 sig_type=std_logic lab=ctail}
 C {lab_pin.sym} -20 -400 0 0 {name=l2 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 20 -430 0 1 {name=l3 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 20 -400 0 1 {name=l4 sig_type=std_logic lab=VIN}
-T {M1 W=4 L=4  2 uA tail} 60 -420 0 0 0.25 0.25 {}
+T {M1 W=4 L=4  about 2 uA tail} 60 -420 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -200 -200 0 0 {name=M2 W=8 L=1 nf=1 mult=1}
 C {lab_pin.sym} -180 -170 0 1 {name=l5 sig_type=std_logic lab=hi}
 C {lab_pin.sym} -220 -200 0 0 {name=l6 sig_type=std_logic lab=vref}
@@ -37,7 +37,7 @@ C {lab_pin.sym} -380 70 0 1 {name=l13 sig_type=std_logic lab=hi}
 C {lab_pin.sym} -420 100 0 0 {name=l14 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} -380 130 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -380 100 0 1 {name=l16 sig_type=std_logic lab=VSS}
-T {M4 M5 about 1.2 uA, just over half the tail. The window opens about 12 mV from balance at fb} -340 80 0 0 0.25 0.25 {}
+T {M4 M5 more than half the tail, so the sink stays off until fb is about 40 mV above VREF} -340 80 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -600 100 0 0 {name=M5 W=0.42 L=10 nf=1 mult=1}
 C {lab_pin.sym} -580 70 0 1 {name=l17 sig_type=std_logic lab=hi}
 C {lab_pin.sym} -620 100 0 0 {name=l18 sig_type=std_logic lab=nbias}
@@ -66,7 +66,7 @@ C {lab_pin.sym} 420 70 0 1 {name=l33 sig_type=std_logic lab=lo}
 C {lab_pin.sym} 380 100 0 0 {name=l34 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 420 130 0 1 {name=l35 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 100 0 1 {name=l36 sig_type=std_logic lab=VSS}
-T {M9 M10 M11 the same window on the low side} 460 80 0 0 0.25 0.25 {}
+T {M9 M10 M11 the same on the low side, with a smaller surplus. The push starts about 50 mV below VREF at light load and further at 2 mA, where M16 holds it off} 460 80 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 100 0 0 {name=M10 W=0.42 L=20 nf=1 mult=1}
 C {lab_pin.sym} 620 70 0 1 {name=l37 sig_type=std_logic lab=lo}
 C {lab_pin.sym} 580 100 0 0 {name=l38 sig_type=std_logic lab=nbias}
@@ -93,7 +93,7 @@ C {lab_pin.sym} 1320 -370 0 1 {name=l53 sig_type=std_logic lab=push}
 C {lab_pin.sym} 1280 -400 0 0 {name=l54 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 1320 -430 0 1 {name=l55 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 1320 -400 0 1 {name=l56 sig_type=std_logic lab=VIN}
-T {M14 W=12 L=4  limits the push to about 6 uA. A stronger push overshoots 3.0 V on the upward range change} 1360 -420 0 0 0.25 0.25 {}
+T {M14 W=12 L=4  limits the push to 3 to 6 uA. A stronger push overshoots 3.0 V on the upward range change} 1360 -420 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1300 -200 0 0 {name=M15 W=10 L=0.5 nf=1 mult=1}
 C {lab_pin.sym} 1320 -170 0 1 {name=l57 sig_type=std_logic lab=v1}
 C {lab_pin.sym} 1280 -200 0 0 {name=l58 sig_type=std_logic lab=pu}

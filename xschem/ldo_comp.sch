@@ -207,7 +207,7 @@ C {lab_pin.sym} 1880 300 0 0 {name=l172 sig_type=std_logic lab=range_h}
 C {lab_pin.sym} 1920 330 0 1 {name=l173 sig_type=std_logic lab=xr}
 C {lab_pin.sym} 1920 300 0 1 {name=l174 sig_type=std_logic lab=VSS}
 T {M31 W=1 L=0.5  park} 1960 280 0 0 0.25 0.25 {}
-T {inner Cm2 with Rz, 3.8 pF in the 1.8 V range and 1.8 pF in the 2.8 V range} -400 500 0 0 0.3 0.3 {}
+T {inner Cm2 with Rz, 4 pF in the 1.8 V range and 2 pF in the 2.8 V range} -400 500 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} -200 650 0 0 {name=R1 L=30 mult=1}
 C {lab_pin.sym} -200 620 0 1 {name=l175 sig_type=std_logic lab=v2}
 C {lab_pin.sym} -200 680 0 1 {name=l176 sig_type=std_logic lab=z}
@@ -216,7 +216,7 @@ T {R1 about 33 kohm  its zero lifts the light-load phase, 40 kohm lets the 2.8 V
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 650 0 0 {name=C20 W=31.47 L=31.47 MF=1}
 C {lab_pin.sym} 100 620 0 1 {name=l178 sig_type=std_logic lab=z}
 C {lab_pin.sym} 100 680 0 1 {name=l179 sig_type=std_logic lab=v1}
-T {C20 1.8 pF  fixed part, small so v2 follows VIN for PSRR} 160 630 0 0 0.25 0.25 {}
+T {C20 2 pF  fixed part, small so v2 follows VIN for PSRR. 1.8 pF let the 2.8 V range ring at 2 mA (kick 0.21)} 160 630 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 900 0 0 {name=C23 W=22.2 L=22.2 MF=1}
 C {lab_pin.sym} 100 870 0 1 {name=l180 sig_type=std_logic lab=z}
 C {lab_pin.sym} 100 930 0 1 {name=l181 sig_type=std_logic lab=w}
