@@ -207,3 +207,12 @@ compatibility mode, which is why it passed in a plain ngspice session and failed
 is now 19 res_high_po units of 0.35 by 100 um (about 2 Mohm, 1.6 uA at 3.3 V, 1 uA more than before), the
 same fix as the deglitch resistor's. The 80 runs of the yield set then regulate, worst 1.19% (signoff sim
 of the yield bench, ss_cold).
+
+Fixed tail too small for 1 us load edges
+----------------------------------------
+With a fixed tail of about 1.5 uA (W=3), the 1 us step from 0.05 to 2 mA in the 1.8 V range reached
+1.6126 V at ss, 85 C, 3.1 V, and 6 of 12 mismatch samples went below 1.62 V in the review's scratch runs
+(R24). At 50 uA the tail barely moves v1, so only the push of ldo_clamp catches the dip. A W=5 tail gave
+1.642 V but lifted the 10 us power-up in the 2.8 V range to 3.03 V, because the larger tail slews harder
+out of dropout. The tail is now W=4 (about 2 uA): 1.633 V and 2.96 V (signoff run of the models
+configuration, ss_cold and tt).
