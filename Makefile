@@ -1,8 +1,13 @@
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+LYP := $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/$(PDK).lyp
+PYTHON_EXE ?= python3
 CONFIG := signoff/orr_dual_range_ldo.toml
 CELLS := ldo_bias ldo_ea ldo_gain ldo_comp ldo_clamp ldo_pass ldo_divider ldo_level_shifter ldo_cout
+CORE_CONFIG := signoff/ldo_core.toml
+LAYOUT := build/layout/ldo_core.mag
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 CROSSINGS := benches/crossings.toml
@@ -10,9 +15,14 @@ CROSSING_CORNERS := ss_hot ff_cold ff_hot_low_vin sf_cold fs_cold ss_low_passive
 CROSSING_BENCHES := pass divider latch deglitch bias dc range_step glitch startup loop psrr
 SIM_CORES ?= 2
 
-.PHONY: netlists typ corners mc crossings unit test pending
+.PHONY: netlists layout extract typ corners mc crossings unit test pending
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/netlist/ldo_core.spice
+
+# the drawn core's schematic for LVS and for runs with --schematic: its level and its four leaves
+build/netlist/ldo_core.spice: netlist/ldo_core.spice build/netlist/ldo_ea.spice build/netlist/ldo_gain.spice \
+		build/netlist/ldo_comp.spice build/netlist/ldo_clamp.spice
+	cat $^ > $@
 
 # xschem can exit without a netlist when HOME has no .xschem
 build/netlist/%.spice: xschem/%.sch
@@ -21,18 +31,39 @@ build/netlist/%.spice: xschem/%.sch
 		-o $(CURDIR)/build/netlist $< > build/netlist/$*.log 2>&1
 	@test -s $@ || { cat build/netlist/$*.log; echo "no netlist for $*"; exit 1; }
 
-typ: netlists
+# the core drawn by its Magic script; a Tcl error leaves no .mag
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/ldo_core.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ldo_core.tcl < /dev/null > build/layout/ldo_core.log 2>&1
+	@test -s $@ || { cat build/layout/ldo_core.log; echo "no layout"; exit 1; }
+	@grep '^ldo_core:' build/layout/ldo_core.log
+
+# DRC, LVS, extraction and the core's own row, then the whole regulator at typical on the extracted core
+extract: netlists layout
+	signoff run $(CORE_CONFIG)
+	@python3 -c "import json; f = json.load(open('build/signoff/ldo_core/report.json'))['figures']; \
+		print('ldo_core: %.0f um2, wiring %.0f fF' % (f['ldo_core.area_um2'], f['ldo_core.wiring_fF']))"
 	signoff sim $(CONFIG) function --corner tt
 
-corners: netlists
+# committed plot of the drawn core, made by layout/plot.py
+doc/ldo_core_layout.png: layout/plot.py $(LAYOUT)
+	$(PYTHON_EXE) layout/plot.py build/layout/ldo_core.gds $(LYP) $@
+
+typ: netlists layout
+	signoff sim $(CONFIG) function --corner tt
+
+corners: netlists layout
 	signoff run $(CONFIG) --only spec
 
-mc: netlists
+mc: netlists layout
 	signoff sim $(CONFIG) yield --corner ss_cold
 
 # Rows keep their own sweeps of temperature, VIN and VDDL, so each crossing point is among the runs of its
 # corner. Every run is made even after a failure, and the target fails at the end if any did.
-crossings: netlists
+crossings: netlists layout
 	@mkdir -p build/crossings; failed=""; \
 	for bench in $(CROSSING_BENCHES); do \
 		for corner in $(CROSSING_CORNERS); do \
@@ -51,5 +82,6 @@ unit:
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-test: unit netlists pending
+test: unit netlists layout pending
+	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)

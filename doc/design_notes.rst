@@ -216,3 +216,47 @@ With a fixed tail of about 1.5 uA (W=3), the 1 us step from 0.05 to 2 mA in the 
 1.642 V but lifted the 10 us power-up in the 2.8 V range to 3.03 V, because the larger tail slews harder
 out of dropout. The tail is now W=4 (about 2 uA): 1.633 V and 2.96 V (signoff run of the models
 configuration, ss_cold and tt).
+
+Drawn wiring on the mirror node
+-------------------------------
+The first extraction of the drawn core put 58 fF on d and 23 fF to ground on v1, against the 10 fF
+and 15 fF of the wire loads, and the 1 uA kick in the 2.8 V range at 2 mA rang with a ratio of 0.24 at
+tt, -20 C, 3.6 V (limit 0.2). Scratch runs of that extracted netlist showed the kick going back to 0.17
+with the caps on d removed and to 0.12 with all wiring removed, so the pole at d and the v1 pole had
+moved into the outer local loop. The mirror and second-stage units went from W=2 L=4 to W=1 L=2, which
+keeps their current density and cuts their gate capacitance by four. In the layout, every net gets a
+met3 spine near its own terminals instead of at the left edge, and d, v1 and fb get an empty track on
+each side and 2 um to the next spine. The worst kick is now below 0.2 at every corner (signoff sim of
+the loop bench, tt, ss_cold and ff_hot). The smaller units raise the flicker noise of the mirror, and
+the 1.8 V range's noise went from 89 to 162 uVrms (a stretch row).
+
+Wiring on the output window's push
+----------------------------------
+With the core drawn, the 1 us step from 0.05 to 2 mA in the 1.8 V range fell to 1.55 V at ss, 85 C
+(limit 1.62 V). The window's low side rests with lo near 0.2 V and must charge it to an NMOS threshold
+before M12 pulls pu down, and the wiring on lo and pu (about 30 fF each) made that take 0.3 us, by which
+time the output had fallen 200 mV. Moving the low-side devices next to each other and M11, M12 to L=1,
+with M12 three times M11, brought it to 1.60 V. A stronger push (M14 two and four times wider) did not
+move the lowest point at all and overshot to 2.02 V, because the dip is over before the push comes on.
+A direct pull-down of v2 from pu latched the output at 2.75 V. The row stays open.
+
+Faster push overshoots start-up
+-------------------------------
+With M12 three times M11 and L=1, the 10 us VIN ramp in the 1.8 V range peaked at 2.83 V (ss, -20 C).
+After the VIN-ready hold lets go, fb is near 0 V and d is low, so the push ran freely and drove the pass
+device fully on. M20, in series with M12 and with its gate on fb, keeps the push off until fb is above
+an NMOS threshold, which a start-up from 0 V reaches only near its end and a load step never leaves. On
+VOUT instead of fb the gate let go too early in the 2.8 V range (3.17 V peak at ff, 85 C).
+
+Divider pole with the drawn core as load
+----------------------------------------
+The divider bench now loads fb with the whole extracted core, whose output window pair, M20 and wiring
+add to the first-stage pair. The fb pole in the 2.8 V range fell to 5.1 MHz at ss_cold, -20 C (limit
+7 MHz). The 21 units are now res_xhigh_po_5p73 instead of 2p85 at the same length, which halves the
+string's resistance, doubles its current and keeps its area-limited ratio spread.
+
+Plates of the MIM capacitors
+----------------------------
+The bottom plate of a MIM unit carries about 40 fF to the substrate. The schematic had Cm1's bottom
+plates on x and Cm2's on v1, the high-impedance first-stage output. The pins are now turned so the
+bottom plates sit on VOUT, z and VSS.

@@ -247,3 +247,53 @@ reported the two findings below.
      - None. The specification holds PSRR at VIN 3.3 V, where the worst case is 35.0 dB.
      - psrr_10k at VIN 3.3 V.
 
+
+Extraction of the drawn core
+----------------------------
+
+The first runs of every row on the extracted core found the four cases below. Each was worked in scratch
+runs of the extracted netlist (caps removed by group, devices resized in place) before the schematic and
+the layout were changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R26
+     - The 1 uA kick in the 2.8 V range at 2 mA rang with a ratio of 0.24 at tt, -20 C, 3.6 V and 0.23
+       at ff_hot (limit 0.2). The wiring on ``d`` (58 fF) and ``v1`` moved their poles into the outer
+       local loop.
+     - serious
+     - Mirror and second-stage units W=1 L=2, nets near their terminals with ``d``, ``v1`` and ``fb``
+       spaced from their neighbours, and C20 2.4 pF with C23, C24 0.8 pF each, so Cm2 is 2.4 pF in the
+       2.8 V range and still 4 pF in the 1.8 V range. The kick is now 0.118 at worst, and PSRR at 10 kHz
+       33.0 dB.
+     - kick_hi_full and the other kick rows at every corner, both VIN ends and both temperature ends;
+       psrr_10k.
+   * - R27
+     - The 1 us step from 0.05 to 2 mA in the 1.8 V range fell to 1.55 V at ss_cold, 85 C. The wiring
+       on the output window's ``lo`` and ``pu`` delayed its push by about 0.3 us.
+     - serious
+     - The low-side devices sit together, M11 and M12 are L=1 and M12 is three times M11. The lowest
+       output is now 1.606 V (ss_cold, -20 C), still under 1.62 V. Three attempts are recorded in the
+       design notes, and the row stays on the pending list.
+     - fast_step_lo_up_min at every corner and both temperature ends (open).
+   * - R28
+     - With the faster low side, the 10 us VIN ramp in the 1.8 V range peaked at 2.83 V (ss, -20 C),
+       because the push acted freely from 0 V after the VIN-ready hold.
+     - serious
+     - M20, with its gate on fb, holds the push off until fb is above an NMOS threshold. The peaks are
+       now 1.81 V and 2.81 V at worst.
+     - powerup_lo_10u, powerup_lo_100u, powerup_hi_10u, powerup_hi_100u, vddl_absent, range_open.
+   * - R29
+     - With the whole extracted core as the divider's load, the fb pole in the 2.8 V range fell to
+       5.1 MHz at ss_cold, -20 C (limit 7 MHz).
+     - serious
+     - The divider units are res_xhigh_po_5p73 at the same length, so the string has half the
+       resistance and the same ratio spread. The pole is now 7.33 MHz, and the string costs 4 to 7 uA more.
+     - divider_pole_lo, divider_pole_hi, divider_sigma_lo, divider_sigma_hi, iq.

@@ -1,12 +1,100 @@
 Verification
 ============
 
-The regulator is signed off on its schematic netlists in ngspice with the kit's models. Every leaf is
-netlisted from xschem with junction areas and estimated wire loads, and the whole regulator is judged by
-the specification's rows at tt, ss_cold and ff_hot. The outer leaves (bias, level shifter, divider, pass
-device and output capacitor) also have block benches of their own, which hold the figures that the design
-review relies on. Once before the corners are closed, the short benches also run at the crossings of the
-specification's ranges, outside CI.
+The regulator is signed off in ngspice with the kit's models. The core (ldo_ea, ldo_gain, ldo_comp and
+ldo_clamp) is drawn, and every row runs on its capacitance-extracted netlist. The outer leaves (bias,
+level shifter, divider, pass device and output capacitor) run on their schematic netlists, netlisted from
+xschem with junction areas and estimated wire loads. The whole regulator is judged by the specification's
+rows at tt, ss_cold and ff_hot. The outer leaves also have block benches of their own, which hold the
+figures that the design review relies on. Once before the corners are closed, the short benches also run
+at the crossings of the specification's ranges, outside CI.
+
+Drawn core
+----------
+
+``layout/ldo_core.tcl`` draws the core in Magic from the kit's layers (``make layout``). Devices sit in
+four rows, nmos, pmos, pmos, nmos from the bottom, each in a guard ring (p taps to VSS, n taps to VIN
+inside the nwell). Every finger, strip and gate has its own met1 strap up to a met2 track of its net in
+the channel above the row, and nets that reach more than one channel run on met3 spines placed near their
+own terminals. Two rows of MIM units sit above the devices, with met3 tabs from both plates down into the
+channel below them. The matching the circuit needs is drawn as follows:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Devices
+     - Arrangement
+   * - first-stage pair M1, M2
+     - one diffusion, four fingers of W=4.5 in the order ABBA, with a dummy on each side
+   * - mirror M3, M4 and second-stage units
+     - one row of W=1 L=2 units, G M3 G G M4 G, with a dummy at each end, so the mirror and the second
+       stage see the same density
+   * - buffer sources M1, M2 and replica M17
+     - one row, M1 M17 M2, dummies at both ends; the sinks M13, M14, M20 and their diode M45 likewise
+   * - Cm1, Cm2 and their switches
+     - Cm1's seven units in the top row, Cm2 and the bias decoupling units in the row below, the four
+       switches in the nmos row directly under them
+
+``make extract`` runs ``signoff run signoff/ldo_core.toml``: the kit's KLayout deck and Magic's full
+rules, LVS by netgen against the four leaves, capacitance extraction, and the core's own row, its input
+offset with an ideal divider. The run of 2026-12-23 gave:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Check
+     - Result
+   * - DRC (KLayout and Magic)
+     - no error
+   * - LVS
+     - match
+   * - area
+     - 28,757 um2 (187 by 151 um)
+   * - wiring capacitance, all nets
+     - 2,000 fF
+   * - core_offset_lo, core_offset_hi (limit 5 mV either way)
+     - -0.76 mV, -0.59 mV at worst
+   * - planted layout fault (the M4 finger's drain strap on ``d``)
+     - caught by LVS
+
+The extraction gives the nets that set the loop the following wiring, from the same run. Couplings to
+other nets are included. Most of ``x`` and ``z`` is the edge capacitance of the MIM arrays, which adds to
+Cm1 and Cm2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - Net
+     - Extracted
+     - Of it to VSS or VIN
+     - Estimate it replaced
+   * - ``d``
+     - 48 fF
+     - 20 fF
+     - 10 fF
+   * - ``v1``
+     - 152 fF
+     - 22 fF
+     - 15 fF (104 fF of the 152 is to ``z``)
+   * - ``v2``
+     - 42 fF
+     - 18 fF
+     - 5 fF
+   * - ``x``
+     - 309 fF
+     - 40 fF
+     - 10 fF
+   * - ``fb``
+     - 33 fF
+     - 11 fF
+     - 10 fF (in ldo_divider)
+
+The first extraction broke three rows that the schematic met: the 2.8 V range's kick at 2 mA, the
+power-up once the output window was made faster, and the fb pole. The design notes give each cause and
+fix. The fast 1.8 V load step of 0.05 to 2 mA in 1 us stays open on the pending list.
 
 Estimated wire loads
 --------------------
@@ -48,8 +136,8 @@ So every routed net gets at least 2 fF, and only the short jumpers inside an arr
 between two blocks is counted once. It goes in the outer leaf that drives the net (``pbias``, ``nbias``,
 ``range_h``, ``range_hb``, ``fb``, ``VOUT``), and for a net driven by the core it goes in each outer leaf
 that the net reaches (``v1`` and ``v2`` in ldo_bias, ``v2`` in ldo_pass). The core's leaves (ldo_ea, ldo_gain,
-ldo_comp, ldo_clamp) carry estimates by the same rule until the core is drawn, when its extracted wiring
-takes their place. Every load returns to VSS, except in ldo_pass. There the ``v2`` and ``VOUT``
+ldo_comp, ldo_clamp) carried estimates by the same rule until the core was drawn. Their extracted wiring
+has now taken their place. Every load returns to VSS, except in ldo_pass. There the ``v2`` and ``VOUT``
 routes run over the pass device's nwell and return to VIN, and VIN, being their return, carries none.
 
 .. list-table::
@@ -77,7 +165,7 @@ routes run over the pass device's nwell and return to VIN, and VIN, being their 
    * - ldo_cout
      - 2 fF: ``VOUT``. The strap across the array is counted in ldo_pass.
 
-We compared the benches that use these blocks on the same core with and without the new loads, at tt.
+Before the core was drawn, we compared the benches that use these blocks on the same core with and without the new loads, at tt.
 The bias, defaults, glitch and startup figures did not move by more than 0.01%, which is expected, since
 they are DC levels or peaks held by 400 pF. The loop and the fb pole did move:
 

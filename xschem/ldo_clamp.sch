@@ -72,17 +72,23 @@ C {lab_pin.sym} 620 70 0 1 {name=l37 sig_type=std_logic lab=lo}
 C {lab_pin.sym} 580 100 0 0 {name=l38 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 620 130 0 1 {name=l39 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 100 0 1 {name=l40 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 100 0 0 {name=M11 W=0.42 L=4 nf=1 mult=1}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 100 0 0 {name=M11 W=0.42 L=1 nf=1 mult=1}
 C {lab_pin.sym} 820 70 0 1 {name=l41 sig_type=std_logic lab=lo}
 C {lab_pin.sym} 780 100 0 0 {name=l42 sig_type=std_logic lab=lo}
 C {lab_pin.sym} 820 130 0 1 {name=l43 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 100 0 1 {name=l44 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 100 0 0 {name=M12 W=0.42 L=4 nf=1 mult=1}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 100 0 0 {name=M12 W=1.26 L=1 nf=1 mult=1}
 C {lab_pin.sym} 1020 70 0 1 {name=l45 sig_type=std_logic lab=pu}
 C {lab_pin.sym} 980 100 0 0 {name=l46 sig_type=std_logic lab=lo}
-C {lab_pin.sym} 1020 130 0 1 {name=l47 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 130 0 1 {name=l47 sig_type=std_logic lab=en}
 C {lab_pin.sym} 1020 100 0 1 {name=l48 sig_type=std_logic lab=VSS}
-T {M12 M13 turn the low-side current up to VIN} 1060 80 0 0 0.25 0.25 {}
+T {M11 M12 L=1  short, so lo carries little gate charge. M12 W=1.26 is three times M11, so pu falls fast once the low side turns on. M13 turns it up to VIN} 1060 80 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 300 0 0 {name=M20 W=2 L=0.5 nf=1 mult=1}
+C {lab_pin.sym} 1020 270 0 1 {name=l300 sig_type=std_logic lab=en}
+C {lab_pin.sym} 980 300 0 0 {name=l301 sig_type=std_logic lab=fb}
+C {lab_pin.sym} 1020 330 0 1 {name=l302 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 300 0 1 {name=l303 sig_type=std_logic lab=VSS}
+T {M20 W=2 L=0.5  no push until fb is above an NMOS threshold. A start-up from 0 V is no fast load step, and a free push there overshoots. On VOUT the gate lets go too early in the 2.8 V range} 1060 280 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 -200 0 0 {name=M13 W=0.5 L=2 nf=1 mult=1}
 C {lab_pin.sym} 1020 -170 0 1 {name=l49 sig_type=std_logic lab=pu}
 C {lab_pin.sym} 980 -200 0 0 {name=l50 sig_type=std_logic lab=pu}
@@ -100,42 +106,6 @@ C {lab_pin.sym} 1280 -200 0 0 {name=l58 sig_type=std_logic lab=pu}
 C {lab_pin.sym} 1320 -230 0 1 {name=l59 sig_type=std_logic lab=push}
 C {lab_pin.sym} 1320 -200 0 1 {name=l60 sig_type=std_logic lab=VIN}
 T {M15  pushes current into v1 when VOUT falls fast, since the mirror alone can only add its own bias} 1360 -220 0 0 0.25 0.25 {}
-T {wire load} -900 600 0 0 0.3 0.3 {}
-C {devices/capa.sym} -900 700 0 0 {name=Cwhi
-m=1
-value=2f
-footprint=1206
-device="wire load estimate"}
-C {devices/lab_pin.sym} -900 670 0 1 {name=lw0a sig_type=std_logic lab=hi}
-C {devices/lab_pin.sym} -900 730 0 1 {name=lw0b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} -700 700 0 0 {name=Cwlo
-m=1
-value=2f
-footprint=1206
-device="wire load estimate"}
-C {devices/lab_pin.sym} -700 670 0 1 {name=lw1a sig_type=std_logic lab=lo}
-C {devices/lab_pin.sym} -700 730 0 1 {name=lw1b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} -500 700 0 0 {name=Cwpu
-m=1
-value=2f
-footprint=1206
-device="wire load estimate"}
-C {devices/lab_pin.sym} -500 670 0 1 {name=lw2a sig_type=std_logic lab=pu}
-C {devices/lab_pin.sym} -500 730 0 1 {name=lw2b sig_type=std_logic lab=VIN}
-C {devices/capa.sym} -300 700 0 0 {name=Cwpush
-m=1
-value=2f
-footprint=1206
-device="wire load estimate"}
-C {devices/lab_pin.sym} -300 670 0 1 {name=lw3a sig_type=std_logic lab=push}
-C {devices/lab_pin.sym} -300 730 0 1 {name=lw3b sig_type=std_logic lab=VIN}
-C {devices/capa.sym} -100 700 0 0 {name=Cwctail
-m=1
-value=2f
-footprint=1206
-device="wire load estimate"}
-C {devices/lab_pin.sym} -100 670 0 1 {name=lw4a sig_type=std_logic lab=ctail}
-C {devices/lab_pin.sym} -100 730 0 1 {name=lw4b sig_type=std_logic lab=VIN}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1700 100 0 0 {name=M16 W=0.42 L=8 nf=1 mult=1}
 C {lab_pin.sym} 1720 70 0 1 {name=l900 sig_type=std_logic lab=quiet}
 C {lab_pin.sym} 1680 100 0 0 {name=l901 sig_type=std_logic lab=d}

@@ -173,28 +173,28 @@ C {lab_pin.sym} 2700 -180 0 1 {name=l149 sig_type=std_logic lab=vp1}
 C {lab_pin.sym} 2700 -120 0 1 {name=l150 sig_type=std_logic lab=VSS}
 T {outer Cm1, 7 pF in the 1.8 V range and 5 pF in the 2.8 V range} -400 150 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -200 300 0 0 {name=C10 W=22.2 L=22.2 MF=1}
-C {lab_pin.sym} -200 270 0 1 {name=l151 sig_type=std_logic lab=VOUT}
-C {lab_pin.sym} -200 330 0 1 {name=l152 sig_type=std_logic lab=x}
+C {lab_pin.sym} -200 270 0 1 {name=l151 sig_type=std_logic lab=x}
+C {lab_pin.sym} -200 330 0 1 {name=l152 sig_type=std_logic lab=VOUT}
 T {C10..C14 1 pF  fixed part} -140 280 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=C11 W=22.2 L=22.2 MF=1}
-C {lab_pin.sym} 0 270 0 1 {name=l153 sig_type=std_logic lab=VOUT}
-C {lab_pin.sym} 0 330 0 1 {name=l154 sig_type=std_logic lab=x}
+C {lab_pin.sym} 0 270 0 1 {name=l153 sig_type=std_logic lab=x}
+C {lab_pin.sym} 0 330 0 1 {name=l154 sig_type=std_logic lab=VOUT}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 300 0 0 {name=C12 W=22.2 L=22.2 MF=1}
-C {lab_pin.sym} 200 270 0 1 {name=l155 sig_type=std_logic lab=VOUT}
-C {lab_pin.sym} 200 330 0 1 {name=l156 sig_type=std_logic lab=x}
+C {lab_pin.sym} 200 270 0 1 {name=l155 sig_type=std_logic lab=x}
+C {lab_pin.sym} 200 330 0 1 {name=l156 sig_type=std_logic lab=VOUT}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 300 0 0 {name=C13 W=22.2 L=22.2 MF=1}
-C {lab_pin.sym} 400 270 0 1 {name=l157 sig_type=std_logic lab=VOUT}
-C {lab_pin.sym} 400 330 0 1 {name=l158 sig_type=std_logic lab=x}
+C {lab_pin.sym} 400 270 0 1 {name=l157 sig_type=std_logic lab=x}
+C {lab_pin.sym} 400 330 0 1 {name=l158 sig_type=std_logic lab=VOUT}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 300 0 0 {name=C14 W=22.2 L=22.2 MF=1}
-C {lab_pin.sym} 600 270 0 1 {name=l159 sig_type=std_logic lab=VOUT}
-C {lab_pin.sym} 600 330 0 1 {name=l160 sig_type=std_logic lab=x}
+C {lab_pin.sym} 600 270 0 1 {name=l159 sig_type=std_logic lab=x}
+C {lab_pin.sym} 600 330 0 1 {name=l160 sig_type=std_logic lab=VOUT}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 300 0 0 {name=C15 W=22.2 L=22.2 MF=1}
-C {lab_pin.sym} 900 270 0 1 {name=l161 sig_type=std_logic lab=VOUT}
-C {lab_pin.sym} 900 330 0 1 {name=l162 sig_type=std_logic lab=u}
+C {lab_pin.sym} 900 270 0 1 {name=l161 sig_type=std_logic lab=u}
+C {lab_pin.sym} 900 330 0 1 {name=l162 sig_type=std_logic lab=VOUT}
 T {C15 C16 1 pF  switched part, parked on xr when out} 960 280 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 300 0 0 {name=C16 W=22.2 L=22.2 MF=1}
-C {lab_pin.sym} 1100 270 0 1 {name=l163 sig_type=std_logic lab=VOUT}
-C {lab_pin.sym} 1100 330 0 1 {name=l164 sig_type=std_logic lab=u}
+C {lab_pin.sym} 1100 270 0 1 {name=l163 sig_type=std_logic lab=u}
+C {lab_pin.sym} 1100 330 0 1 {name=l164 sig_type=std_logic lab=VOUT}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 300 0 0 {name=M30 W=4 L=0.5 nf=1 mult=1}
 C {lab_pin.sym} 1620 270 0 1 {name=l167 sig_type=std_logic lab=u}
 C {lab_pin.sym} 1580 300 0 0 {name=l168 sig_type=std_logic lab=range_hb}
@@ -207,23 +207,23 @@ C {lab_pin.sym} 1880 300 0 0 {name=l172 sig_type=std_logic lab=range_h}
 C {lab_pin.sym} 1920 330 0 1 {name=l173 sig_type=std_logic lab=xr}
 C {lab_pin.sym} 1920 300 0 1 {name=l174 sig_type=std_logic lab=VSS}
 T {M31 W=1 L=0.5  park} 1960 280 0 0 0.25 0.25 {}
-T {inner Cm2 with Rz, 4 pF in the 1.8 V range and 2 pF in the 2.8 V range} -400 500 0 0 0.3 0.3 {}
+T {inner Cm2 with Rz, 4 pF in the 1.8 V range and 2.4 pF in the 2.8 V range} -400 500 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} -200 650 0 0 {name=R1 L=30 mult=1}
 C {lab_pin.sym} -200 620 0 1 {name=l175 sig_type=std_logic lab=v2}
 C {lab_pin.sym} -200 680 0 1 {name=l176 sig_type=std_logic lab=z}
 C {lab_pin.sym} -220 650 0 0 {name=l177 sig_type=std_logic lab=VSS}
 T {R1 about 33 kohm  its zero lifts the light-load phase, 40 kohm lets the 2.8 V range ring at 2 mA} -140 630 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 650 0 0 {name=C20 W=31.47 L=31.47 MF=1}
-C {lab_pin.sym} 100 620 0 1 {name=l178 sig_type=std_logic lab=z}
-C {lab_pin.sym} 100 680 0 1 {name=l179 sig_type=std_logic lab=v1}
-T {C20 2 pF  fixed part, small so v2 follows VIN for PSRR. 1.8 pF let the 2.8 V range ring at 2 mA (kick 0.21)} 160 630 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 900 0 0 {name=C23 W=22.2 L=22.2 MF=1}
-C {lab_pin.sym} 100 870 0 1 {name=l180 sig_type=std_logic lab=z}
-C {lab_pin.sym} 100 930 0 1 {name=l181 sig_type=std_logic lab=w}
-T {C23 C24 1 pF  switched part, parked on vp1 when out} 160 880 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 900 0 0 {name=C24 W=22.2 L=22.2 MF=1}
-C {lab_pin.sym} 300 870 0 1 {name=l182 sig_type=std_logic lab=z}
-C {lab_pin.sym} 300 930 0 1 {name=l183 sig_type=std_logic lab=w}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 650 0 0 {name=C20 W=34.64 L=34.64 MF=1}
+C {lab_pin.sym} 100 620 0 1 {name=l178 sig_type=std_logic lab=v1}
+C {lab_pin.sym} 100 680 0 1 {name=l179 sig_type=std_logic lab=z}
+T {C20 2.4 pF  fixed part, small so v2 follows VIN for PSRR. With the core drawn, 2 pF let the 2.8 V range ring at 2 mA (kick 0.21)} 160 630 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 900 0 0 {name=C23 W=20 L=20 MF=1}
+C {lab_pin.sym} 100 870 0 1 {name=l180 sig_type=std_logic lab=w}
+C {lab_pin.sym} 100 930 0 1 {name=l181 sig_type=std_logic lab=z}
+T {C23 C24 0.8 pF  switched part, parked on vp1 when out} 160 880 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 900 0 0 {name=C24 W=20 L=20 MF=1}
+C {lab_pin.sym} 300 870 0 1 {name=l182 sig_type=std_logic lab=w}
+C {lab_pin.sym} 300 930 0 1 {name=l183 sig_type=std_logic lab=z}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1700 900 0 0 {name=M32 W=4 L=0.5 nf=1 mult=1}
 C {lab_pin.sym} 1720 870 0 1 {name=l194 sig_type=std_logic lab=w}
 C {lab_pin.sym} 1680 900 0 0 {name=l195 sig_type=std_logic lab=range_hb}
@@ -236,109 +236,3 @@ C {lab_pin.sym} 1980 900 0 0 {name=l199 sig_type=std_logic lab=range_h}
 C {lab_pin.sym} 2020 930 0 1 {name=l200 sig_type=std_logic lab=vp1}
 C {lab_pin.sym} 2020 900 0 1 {name=l201 sig_type=std_logic lab=VSS}
 T {M33 W=1 L=0.5  park} 2060 880 0 0 0.25 0.25 {}
-T {wire load} -400 1100 0 0 0.3 0.3 {}
-C {devices/capa.sym} -400 1200 0 0 {name=Cwx
-m=1
-value=10f
-footprint=1206
-device="wire load estimate"}
-C {devices/lab_pin.sym} -400 1170 0 1 {name=lw0a sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} -400 1230 0 1 {name=lw0b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} -200 1200 0 0 {name=Cwz
-m=1
-value=10f
-footprint=1206
-device="wire load estimate"}
-C {devices/lab_pin.sym} -200 1170 0 1 {name=lw1a sig_type=std_logic lab=z}
-C {devices/lab_pin.sym} -200 1230 0 1 {name=lw1b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 0 1200 0 0 {name=Cwu
-m=1
-value=5f
-footprint=1206
-device="wire load estimate"}
-C {devices/lab_pin.sym} 0 1170 0 1 {name=lw2a sig_type=std_logic lab=u}
-C {devices/lab_pin.sym} 0 1230 0 1 {name=lw2b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 200 1200 0 0 {name=Cww
-m=1
-value=5f
-footprint=1206
-device="wire load estimate"}
-C {devices/lab_pin.sym} 200 1170 0 1 {name=lw3a sig_type=std_logic lab=w}
-C {devices/lab_pin.sym} 200 1230 0 1 {name=lw3b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 400 1200 0 0 {name=Cwd
-m=1
-value=5f
-footprint=1206
-device="wire load estimate"}
-C {devices/lab_pin.sym} 400 1170 0 1 {name=lw4a sig_type=std_logic lab=d}
-C {devices/lab_pin.sym} 400 1230 0 1 {name=lw4b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 600 1200 0 0 {name=Cwv1
-m=1
-value=10f
-footprint=1206
-device="wire load estimate"}
-C {devices/lab_pin.sym} 600 1170 0 1 {name=lw5a sig_type=std_logic lab=v1}
-C {devices/lab_pin.sym} 600 1230 0 1 {name=lw5b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 800 1200 0 0 {name=Cwsc
-m=1
-value=2f
-footprint=1206
-device="wire load estimate"}
-C {devices/lab_pin.sym} 800 1170 0 1 {name=lw6a sig_type=std_logic lab=sc}
-C {devices/lab_pin.sym} 800 1230 0 1 {name=lw6b sig_type=std_logic lab=VIN}
-C {devices/capa.sym} 1000 1200 0 0 {name=Cwpsrc
-m=1
-value=5f
-footprint=1206
-device="wire load estimate"}
-C {devices/lab_pin.sym} 1000 1170 0 1 {name=lw7a sig_type=std_logic lab=psrc}
-C {devices/lab_pin.sym} 1000 1230 0 1 {name=lw7b sig_type=std_logic lab=VIN}
-C {devices/capa.sym} 1200 1200 0 0 {name=Cwrc
-m=1
-value=2f
-footprint=1206
-device="wire load estimate"}
-C {devices/lab_pin.sym} 1200 1170 0 1 {name=lw8a sig_type=std_logic lab=rc}
-C {devices/lab_pin.sym} 1200 1230 0 1 {name=lw8b sig_type=std_logic lab=VIN}
-C {devices/capa.sym} 1400 1200 0 0 {name=Cwpcas
-m=1
-value=5f
-footprint=1206
-device="wire load estimate"}
-C {devices/lab_pin.sym} 1400 1170 0 1 {name=lw9a sig_type=std_logic lab=pcas}
-C {devices/lab_pin.sym} 1400 1230 0 1 {name=lw9b sig_type=std_logic lab=VIN}
-C {devices/capa.sym} 1600 1200 0 0 {name=Cwncg
-m=1
-value=5f
-footprint=1206
-device="wire load estimate"}
-C {devices/lab_pin.sym} 1600 1170 0 1 {name=lw10a sig_type=std_logic lab=ncg}
-C {devices/lab_pin.sym} 1600 1230 0 1 {name=lw10b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1800 1200 0 0 {name=Cwxr
-m=1
-value=5f
-footprint=1206
-device="wire load estimate"}
-C {devices/lab_pin.sym} 1800 1170 0 1 {name=lw11a sig_type=std_logic lab=xr}
-C {devices/lab_pin.sym} 1800 1230 0 1 {name=lw11b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2000 1200 0 0 {name=Cwxr2
-m=1
-value=2f
-footprint=1206
-device="wire load estimate"}
-C {devices/lab_pin.sym} 2000 1170 0 1 {name=lw12a sig_type=std_logic lab=xr2}
-C {devices/lab_pin.sym} 2000 1230 0 1 {name=lw12b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2200 1200 0 0 {name=Cwnsink
-m=1
-value=5f
-footprint=1206
-device="wire load estimate"}
-C {devices/lab_pin.sym} 2200 1170 0 1 {name=lw13a sig_type=std_logic lab=nsink}
-C {devices/lab_pin.sym} 2200 1230 0 1 {name=lw13b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2400 1200 0 0 {name=Cwvp1
-m=1
-value=5f
-footprint=1206
-device="wire load estimate"}
-C {devices/lab_pin.sym} 2400 1170 0 1 {name=lw14a sig_type=std_logic lab=vp1}
-C {devices/lab_pin.sym} 2400 1230 0 1 {name=lw14b sig_type=std_logic lab=VSS}

@@ -10,176 +10,177 @@ C {devices/opin.sym} -500 -320 0 0 {name=p3 lab=fb}
 C {devices/ipin.sym} -500 -280 0 0 {name=p4 lab=range_h}
 C {devices/ipin.sym} -500 -240 0 0 {name=p5 lab=range_hb}
 T {resistor string, tap k is k units above VSS} 0 -300 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 0 650 0 0 {name=R1
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 0 650 0 0 {name=R1
 L=28
-model=res_xhigh_po_2p85
+model=res_xhigh_po_5p73
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 0 620 0 1 {name=l6 sig_type=std_logic lab=tap1}
 C {devices/lab_pin.sym} 0 680 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -20 650 0 0 {name=l8 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 0 550 0 0 {name=R2
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 0 550 0 0 {name=R2
 L=28
-model=res_xhigh_po_2p85
+model=res_xhigh_po_5p73
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 0 520 0 1 {name=l9 sig_type=std_logic lab=tap2}
 C {devices/lab_pin.sym} 0 580 0 1 {name=l10 sig_type=std_logic lab=tap1}
 C {devices/lab_pin.sym} -20 550 0 0 {name=l11 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 0 450 0 0 {name=R3
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 0 450 0 0 {name=R3
 L=28
-model=res_xhigh_po_2p85
+model=res_xhigh_po_5p73
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 0 420 0 1 {name=l12 sig_type=std_logic lab=tap3}
 C {devices/lab_pin.sym} 0 480 0 1 {name=l13 sig_type=std_logic lab=tap2}
 C {devices/lab_pin.sym} -20 450 0 0 {name=l14 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 0 350 0 0 {name=R4
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 0 350 0 0 {name=R4
 L=28
-model=res_xhigh_po_2p85
+model=res_xhigh_po_5p73
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 0 320 0 1 {name=l15 sig_type=std_logic lab=tap4}
 C {devices/lab_pin.sym} 0 380 0 1 {name=l16 sig_type=std_logic lab=tap3}
 C {devices/lab_pin.sym} -20 350 0 0 {name=l17 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 0 250 0 0 {name=R5
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 0 250 0 0 {name=R5
 L=28
-model=res_xhigh_po_2p85
+model=res_xhigh_po_5p73
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 0 220 0 1 {name=l18 sig_type=std_logic lab=tap5}
 C {devices/lab_pin.sym} 0 280 0 1 {name=l19 sig_type=std_logic lab=tap4}
 C {devices/lab_pin.sym} -20 250 0 0 {name=l20 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 0 150 0 0 {name=R6
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 0 150 0 0 {name=R6
 L=28
-model=res_xhigh_po_2p85
+model=res_xhigh_po_5p73
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 0 120 0 1 {name=l21 sig_type=std_logic lab=tap6}
 C {devices/lab_pin.sym} 0 180 0 1 {name=l22 sig_type=std_logic lab=tap5}
 C {devices/lab_pin.sym} -20 150 0 0 {name=l23 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 0 50 0 0 {name=R7
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 0 50 0 0 {name=R7
 L=28
-model=res_xhigh_po_2p85
+model=res_xhigh_po_5p73
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 0 20 0 1 {name=l24 sig_type=std_logic lab=tap7}
 C {devices/lab_pin.sym} 0 80 0 1 {name=l25 sig_type=std_logic lab=tap6}
 C {devices/lab_pin.sym} -20 50 0 0 {name=l26 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 250 650 0 0 {name=R8
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 250 650 0 0 {name=R8
 L=28
-model=res_xhigh_po_2p85
+model=res_xhigh_po_5p73
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 250 620 0 1 {name=l27 sig_type=std_logic lab=tap8}
 C {devices/lab_pin.sym} 250 680 0 1 {name=l28 sig_type=std_logic lab=tap7}
 C {devices/lab_pin.sym} 230 650 0 0 {name=l29 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 250 550 0 0 {name=R9
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 250 550 0 0 {name=R9
 L=28
-model=res_xhigh_po_2p85
+model=res_xhigh_po_5p73
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 250 520 0 1 {name=l30 sig_type=std_logic lab=tap9}
 C {devices/lab_pin.sym} 250 580 0 1 {name=l31 sig_type=std_logic lab=tap8}
 C {devices/lab_pin.sym} 230 550 0 0 {name=l32 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 250 450 0 0 {name=R10
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 250 450 0 0 {name=R10
 L=28
-model=res_xhigh_po_2p85
+model=res_xhigh_po_5p73
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 250 420 0 1 {name=l33 sig_type=std_logic lab=tap10}
 C {devices/lab_pin.sym} 250 480 0 1 {name=l34 sig_type=std_logic lab=tap9}
 C {devices/lab_pin.sym} 230 450 0 0 {name=l35 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 250 350 0 0 {name=R11
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 250 350 0 0 {name=R11
 L=28
-model=res_xhigh_po_2p85
+model=res_xhigh_po_5p73
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 250 320 0 1 {name=l36 sig_type=std_logic lab=tap11}
 C {devices/lab_pin.sym} 250 380 0 1 {name=l37 sig_type=std_logic lab=tap10}
 C {devices/lab_pin.sym} 230 350 0 0 {name=l38 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 250 250 0 0 {name=R12
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 250 250 0 0 {name=R12
 L=28
-model=res_xhigh_po_2p85
+model=res_xhigh_po_5p73
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 250 220 0 1 {name=l39 sig_type=std_logic lab=tap12}
 C {devices/lab_pin.sym} 250 280 0 1 {name=l40 sig_type=std_logic lab=tap11}
 C {devices/lab_pin.sym} 230 250 0 0 {name=l41 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 250 150 0 0 {name=R13
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 250 150 0 0 {name=R13
 L=28
-model=res_xhigh_po_2p85
+model=res_xhigh_po_5p73
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 250 120 0 1 {name=l42 sig_type=std_logic lab=tap13}
 C {devices/lab_pin.sym} 250 180 0 1 {name=l43 sig_type=std_logic lab=tap12}
 C {devices/lab_pin.sym} 230 150 0 0 {name=l44 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 250 50 0 0 {name=R14
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 250 50 0 0 {name=R14
 L=28
-model=res_xhigh_po_2p85
+model=res_xhigh_po_5p73
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 250 20 0 1 {name=l45 sig_type=std_logic lab=tap14}
 C {devices/lab_pin.sym} 250 80 0 1 {name=l46 sig_type=std_logic lab=tap13}
 C {devices/lab_pin.sym} 230 50 0 0 {name=l47 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 500 650 0 0 {name=R15
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 500 650 0 0 {name=R15
 L=28
-model=res_xhigh_po_2p85
+model=res_xhigh_po_5p73
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 500 620 0 1 {name=l48 sig_type=std_logic lab=tap15}
 C {devices/lab_pin.sym} 500 680 0 1 {name=l49 sig_type=std_logic lab=tap14}
 C {devices/lab_pin.sym} 480 650 0 0 {name=l50 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 500 550 0 0 {name=R16
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 500 550 0 0 {name=R16
 L=28
-model=res_xhigh_po_2p85
+model=res_xhigh_po_5p73
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 500 520 0 1 {name=l51 sig_type=std_logic lab=tap16}
 C {devices/lab_pin.sym} 500 580 0 1 {name=l52 sig_type=std_logic lab=tap15}
 C {devices/lab_pin.sym} 480 550 0 0 {name=l53 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 500 450 0 0 {name=R17
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 500 450 0 0 {name=R17
 L=28
-model=res_xhigh_po_2p85
+model=res_xhigh_po_5p73
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 500 420 0 1 {name=l54 sig_type=std_logic lab=tap17}
 C {devices/lab_pin.sym} 500 480 0 1 {name=l55 sig_type=std_logic lab=tap16}
 C {devices/lab_pin.sym} 480 450 0 0 {name=l56 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 500 350 0 0 {name=R18
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 500 350 0 0 {name=R18
 L=28
-model=res_xhigh_po_2p85
+model=res_xhigh_po_5p73
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 500 320 0 1 {name=l57 sig_type=std_logic lab=tap18}
 C {devices/lab_pin.sym} 500 380 0 1 {name=l58 sig_type=std_logic lab=tap17}
 C {devices/lab_pin.sym} 480 350 0 0 {name=l59 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 500 250 0 0 {name=R19
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 500 250 0 0 {name=R19
 L=28
-model=res_xhigh_po_2p85
+model=res_xhigh_po_5p73
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 500 220 0 1 {name=l60 sig_type=std_logic lab=tap19}
 C {devices/lab_pin.sym} 500 280 0 1 {name=l61 sig_type=std_logic lab=tap18}
 C {devices/lab_pin.sym} 480 250 0 0 {name=l62 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 500 150 0 0 {name=R20
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 500 150 0 0 {name=R20
 L=28
-model=res_xhigh_po_2p85
+model=res_xhigh_po_5p73
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 500 120 0 1 {name=l63 sig_type=std_logic lab=tap20}
 C {devices/lab_pin.sym} 500 180 0 1 {name=l64 sig_type=std_logic lab=tap19}
 C {devices/lab_pin.sym} 480 150 0 0 {name=l65 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 500 50 0 0 {name=R21
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 500 50 0 0 {name=R21
 L=28
-model=res_xhigh_po_2p85
+model=res_xhigh_po_5p73
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 500 20 0 1 {name=l66 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} 500 80 0 1 {name=l67 sig_type=std_logic lab=tap20}
 C {devices/lab_pin.sym} 480 50 0 0 {name=l68 sig_type=std_logic lab=VSS}
-T {R1-R21 xhigh_po 2.85 x 28, about 20k each
-420k in all, 4.3 uA (1.8 V) and 6.6 uA (2.8 V)} 0 -240 0 0 0.3 0.3 {}
+T {R1-R21 xhigh_po 5.73 x 28, about 10k each
+210k in all, 8.6 uA (1.8 V) and 13 uA (2.8 V). The width keeps the fb pole
+above 7 MHz with the drawn core as load} 0 -240 0 0 0.3 0.3 {}
 T {ngspice runs the xhigh_po body as a behavioural
 resistor, so it shows no thermal noise and no TC.
 Noise runs must add 4kT times the fb source

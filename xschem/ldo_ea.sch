@@ -30,13 +30,13 @@ C {lab_pin.sym} 220 -70 0 1 {name=l16 sig_type=std_logic lab=v1}
 C {lab_pin.sym} 180 -100 0 0 {name=l17 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 220 -130 0 1 {name=l18 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 220 -100 0 1 {name=l19 sig_type=std_logic lab=VIN}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} -200 150 0 0 {name=M3 W=2 L=4 nf=1 mult=1}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -200 150 0 0 {name=M3 W=1 L=2 nf=1 mult=1}
 C {lab_pin.sym} -180 120 0 1 {name=l20 sig_type=std_logic lab=d}
 C {lab_pin.sym} -220 150 0 0 {name=l21 sig_type=std_logic lab=d}
 C {lab_pin.sym} -180 180 0 1 {name=l22 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -180 150 0 1 {name=l23 sig_type=std_logic lab=VSS}
-T {M3 M4 W=2 L=4  the unit of ldo_gain, so v1 sits near d. L=4 puts the mirror pole well above the outer local loop} -140 130 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 150 0 0 {name=M4 W=2 L=4 nf=1 mult=1}
+T {M3 M4 W=1 L=2  the unit of ldo_gain, so v1 sits near d. The small gate keeps the pole at d above the outer local loop once the drawn wiring loads d} -140 130 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 150 0 0 {name=M4 W=1 L=2 nf=1 mult=1}
 C {lab_pin.sym} 220 120 0 1 {name=l24 sig_type=std_logic lab=v1}
 C {lab_pin.sym} 180 150 0 0 {name=l25 sig_type=std_logic lab=d}
 C {lab_pin.sym} 220 180 0 1 {name=l26 sig_type=std_logic lab=VSS}
@@ -55,32 +55,3 @@ C {lab_pin.sym} 680 -250 0 0 {name=l45 sig_type=std_logic lab=v2}
 C {lab_pin.sym} 720 -280 0 1 {name=l46 sig_type=std_logic lab=limit}
 C {lab_pin.sym} 720 -250 0 1 {name=l47 sig_type=std_logic lab=VIN}
 T {M6 W=2 L=0.5  copy of the pass device on v2, about 1/76 of its current. gm1 follows the load, so PSRR rises at 2 mA while the light-load margin holds} 760 -270 0 0 0.25 0.25 {}
-T {wire load} 0 300 0 0 0.3 0.3 {}
-C {devices/capa.sym} 0 400 0 0 {name=Cwtail
-m=1
-value=5f
-footprint=1206
-device="wire load estimate"}
-C {devices/lab_pin.sym} 0 370 0 1 {name=lw0a sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 0 430 0 1 {name=lw0b sig_type=std_logic lab=VIN}
-C {devices/capa.sym} 200 400 0 0 {name=Cwd
-m=1
-value=5f
-footprint=1206
-device="wire load estimate"}
-C {devices/lab_pin.sym} 200 370 0 1 {name=lw1a sig_type=std_logic lab=d}
-C {devices/lab_pin.sym} 200 430 0 1 {name=lw1b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 400 400 0 0 {name=Cwv1
-m=1
-value=5f
-footprint=1206
-device="wire load estimate"}
-C {devices/lab_pin.sym} 400 370 0 1 {name=lw2a sig_type=std_logic lab=v1}
-C {devices/lab_pin.sym} 400 430 0 1 {name=lw2b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 600 400 0 0 {name=Cwlimit
-m=1
-value=2f
-footprint=1206
-device="wire load estimate"}
-C {devices/lab_pin.sym} 600 370 0 1 {name=lw3a sig_type=std_logic lab=limit}
-C {devices/lab_pin.sym} 600 430 0 1 {name=lw3b sig_type=std_logic lab=VIN}

@@ -13,13 +13,16 @@ rrhb rhb0 range_hb 1k
 
 xdut vout 0 fb range_h range_hb ldo_divider
 
-* next stage: the error amplifier, its input pair biased from one unit diode, v1 held where the loop puts it
+* next stage: the drawn core, whose first-stage pair and output window load fb, biased as ldo_bias
+* biases it, with v1 held where the loop puts it
 vref vref0 0 1.2
 rref vref0 vref 1k
 xunit pbias pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 iunit pbias 0 1u
+xnunit nbias nbias 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+inunit vin nbias 1u
 vv1 v1 0 1.18
-xea vin 0 pbias vref fb v1 d vin ldo_ea
+xcore vin 0 pbias nbias vref fb v1 v2 vout range_h range_hb vin ldo_core
 
 * temperature, for the body TC that ngspice drops from res_xhigh_po
 btemp temp 0 v=temper

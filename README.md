@@ -28,86 +28,86 @@ fast load edges and range changes without wind-up.
 
 ## Results
 
-Figures from `signoff run signoff/orr_dual_range_ldo.toml` (kind models) on the schematic netlists with estimated wire loads on every net, at tt, ss_cold and ff_hot and at the VIN, VDDL and temperature ends each row names. "Worst" is the worst value over those conditions, and "Where" the condition that gave it. The table is copied from that run's `spec/table.md`. No figure comes from an extracted layout or from the model yet.
+Figures from `signoff run signoff/orr_dual_range_ldo.toml` (kind models) at tt, ss_cold and ff_hot and at the VIN, VDDL and temperature ends each row names. The core (ldo_ea, ldo_gain, ldo_comp, ldo_clamp) runs as its capacitance-extracted layout, and the outer leaves as schematic netlists with estimated wire loads on every net, so every figure below is on the extracted core. "Worst" is the worst value over those conditions, and "Where" the condition that gave it. The table is copied from that run's `spec/table.md`, where signoff's status reads "on the schematic" for rows that also involve the schematic leaves. No figure comes from the model yet. The drawn core itself is judged by `signoff run signoff/ldo_core.toml` (kind analog): DRC and LVS clean, 28,757 um2 and 2,000 fF of wiring, as doc/verification.rst records.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| 1.8 V range: worst output error from 1.8 V, 0.05 to 2 mA | at most 2 | 0.41607 | % | ss_cold temp=85 vdd=3.6 | met on the schematic |
-| 2.8 V range: worst output error from 2.8 V, 0.05 to 2 mA | at most 2 | 0.27053 | % | ff_hot temp=85 vdd=3.6 | met on the schematic |
-| 2.8 V range at VIN 3.1 V and 2 mA: output error of every mismatch run | at most 2.5 | 1.1948 | % | ss_cold temp=-20 vdd=3.1 sample 28 | met on the schematic |
-| phase margin, 1.8 V range, 0.05 mA | at least 50 | 70.51 | deg | ff_hot temp=85 vdd=3.6 | met on the schematic |
-| phase margin, 1.8 V range, 2 mA | at least 50 | 87.078 | deg | ff_hot temp=85 vdd=3.1 | met on the schematic |
-| phase margin, 2.8 V range, 0.05 mA | at least 50 | 79.018 | deg | ff_hot temp=85 vdd=3.1 | met on the schematic |
-| phase margin, 2.8 V range, 2 mA | at least 50 | 89.758 | deg | ff_hot temp=85 vdd=3.1 | met on the schematic |
-| gain margin, 1.8 V range, 0.05 mA | at least 10 | 47.156 | dB | ff_hot temp=-20 vdd=3.1 | met on the schematic |
-| gain margin, 1.8 V range, 2 mA | at least 10 | 27.5 | dB | ff_hot temp=-20 vdd=3.6 | met on the schematic |
-| gain margin, 2.8 V range, 0.05 mA | at least 10 | 33.673 | dB | ff_hot temp=85 vdd=3.1 | met on the schematic |
-| gain margin, 2.8 V range, 2 mA | at least 10 | 24.273 | dB | ff_hot temp=-20 vdd=3.6 | met on the schematic |
-| 1.8 V range: output deviation, 0.05 to 2 mA in 10 us | at most 200 | 41.255 | mV | ss_cold temp=85 | met on the schematic |
-| 1.8 V range: output deviation, 2 to 0.05 mA in 10 us | at most 200 | 48.283 | mV | ss_cold temp=85 | met on the schematic |
-| 2.8 V range: output deviation, 0.05 to 2 mA in 10 us | at most 200 | 30.081 | mV | ss_cold temp=85 | met on the schematic |
-| 2.8 V range: output deviation, 2 to 0.05 mA in 10 us | at most 200 | 36.952 | mV | ss_cold temp=85 | met on the schematic |
-| PSRR at 10 kHz, 2 mA, VIN 3.3 V, 2.8 V range | at least 30 | 35.042 | dB | ss_cold temp=85 vdd=3.3 | met on the schematic |
-| 1.8 V to 2.8 V range change at 0.05 mA: time to stay within 1% of 2.8 V | at most 20 | 5.8674 | us | ss_cold temp=85 vdd=3.1 vddl=1.62 | met on the schematic |
-| 1.8 V to 2.8 V range change at 0.05 mA: highest output | at most 3 | 2.798 | V | ss_cold temp=-20 vdd=3.1 vddl=1.62 | met on the schematic |
-| supply current at no load, taken from a transient | at most 80 | 56.653 | uA | tt | met on the schematic |
-| whole regulator at typical: worst settled error through load steps in both ranges and a range change | at most 2 | 0.095823 | % | tt | met on the schematic |
-| power-up from a VIN ramp with its self-biased bias: output error at the end, 1.8 V range | at most 2 | 0.1618 | % | ff_hot temp=85 | met on the schematic |
-| power-up from a VIN ramp with its self-biased bias: output error at the end, 2.8 V range | at most 2 | 0.17893 | % | ff_hot temp=85 | met on the schematic |
+| 1.8 V range: worst output error from 1.8 V, 0.05 to 2 mA | at most 2 | 0.45607 | % | ss_cold temp=85 vdd=3.6 | met on the schematic |
+| 2.8 V range: worst output error from 2.8 V, 0.05 to 2 mA | at most 2 | 0.35484 | % | ff_hot temp=85 vdd=3.6 | met on the schematic |
+| 2.8 V range at VIN 3.1 V and 2 mA: output error of every mismatch run | at most 2.5 | 1.3742 | % | ss_cold temp=-20 vdd=3.1 sample 8 | met on the schematic |
+| phase margin, 1.8 V range, 0.05 mA | at least 50 | 72.915 | deg | ff_hot temp=85 vdd=3.6 | met on the schematic |
+| phase margin, 1.8 V range, 2 mA | at least 50 | 87.931 | deg | ff_hot temp=85 vdd=3.1 | met on the schematic |
+| phase margin, 2.8 V range, 0.05 mA | at least 50 | 79.025 | deg | ff_hot temp=85 vdd=3.1 | met on the schematic |
+| phase margin, 2.8 V range, 2 mA | at least 50 | 89.939 | deg | ff_hot temp=85 vdd=3.1 | met on the schematic |
+| gain margin, 1.8 V range, 0.05 mA | at least 10 | 46.706 | dB | ff_hot temp=-20 vdd=3.1 | met on the schematic |
+| gain margin, 1.8 V range, 2 mA | at least 10 | 26.025 | dB | ff_hot temp=-20 vdd=3.6 | met on the schematic |
+| gain margin, 2.8 V range, 0.05 mA | at least 10 | 36.839 | dB | ff_hot temp=-20 vdd=3.6 | met on the schematic |
+| gain margin, 2.8 V range, 2 mA | at least 10 | 24.013 | dB | tt temp=-20 vdd=3.6 | met on the schematic |
+| 1.8 V range: output deviation, 0.05 to 2 mA in 10 us | at most 200 | 40.827 | mV | ss_cold temp=85 | met on the schematic |
+| 1.8 V range: output deviation, 2 to 0.05 mA in 10 us | at most 200 | 47.985 | mV | ss_cold temp=85 | met on the schematic |
+| 2.8 V range: output deviation, 0.05 to 2 mA in 10 us | at most 200 | 35.789 | mV | ss_cold temp=85 | met on the schematic |
+| 2.8 V range: output deviation, 2 to 0.05 mA in 10 us | at most 200 | 42.754 | mV | ss_cold temp=85 | met on the schematic |
+| PSRR at 10 kHz, 2 mA, VIN 3.3 V, 2.8 V range | at least 30 | 32.984 | dB | ss_cold temp=85 vdd=3.3 | met on the schematic |
+| 1.8 V to 2.8 V range change at 0.05 mA: time to stay within 1% of 2.8 V | at most 20 | 5.5472 | us | ss_cold temp=-20 vdd=3.1 vddl=1.98 | met on the schematic |
+| 1.8 V to 2.8 V range change at 0.05 mA: highest output | at most 3 | 2.7975 | V | ss_cold temp=-20 vdd=3.1 vddl=1.62 | met on the schematic |
+| supply current at no load, taken from a transient | at most 80 | 64.787 | uA | tt | met on the schematic |
+| whole regulator at typical: worst settled error through load steps in both ranges and a range change | at most 2 | 0.12352 | % | tt | met on the schematic |
+| power-up from a VIN ramp with its self-biased bias: output error at the end, 1.8 V range | at most 2 | 0.24029 | % | ff_hot temp=85 | met on the schematic |
+| power-up from a VIN ramp with its self-biased bias: output error at the end, 2.8 V range | at most 2 | 0.25159 | % | ff_hot temp=85 | met on the schematic |
 | load-step deviation of the SystemVerilog model against the transistors, worst of the four steps | at most 20 |  | % |  | not measured |
-| PSRR at 1 MHz, 2 mA, 1.8 V range | at least 20 | 5.5978 | dB | ff_hot | missed on the schematic (stretch) |
-| PSRR at 1 MHz, 2 mA, 2.8 V range | at least 20 | 3.6824 | dB | ss_cold | missed on the schematic (stretch) |
-| output noise from .noise, 10 Hz to 100 kHz, 2 mA, 1.8 V range, noiseless reference | at most 100 | 89.296 | uVrms | ff_hot | met on the schematic (stretch) |
-| output noise from .noise, 10 Hz to 100 kHz, 2 mA, 2.8 V range, noiseless reference | at most 100 | 138.37 | uVrms | ff_hot | missed on the schematic (stretch) |
+| PSRR at 1 MHz, 2 mA, 1.8 V range | at least 20 | 5.639 | dB | ff_hot | missed on the schematic (stretch) |
+| PSRR at 1 MHz, 2 mA, 2.8 V range | at least 20 | 2.7767 | dB | ss_cold | missed on the schematic (stretch) |
+| output noise from .noise, 10 Hz to 100 kHz, 2 mA, 1.8 V range, noiseless reference | at most 100 | 162.08 | uVrms | ff_hot | missed on the schematic (stretch) |
+| output noise from .noise, 10 Hz to 100 kHz, 2 mA, 2.8 V range, noiseless reference | at most 100 | 253.2 | uVrms | ff_hot | missed on the schematic (stretch) |
 | pass device alone: current at VSD 0.24 V and VSG 2.4 V (dropout in the 2.8 V range at VIN 3.1 V) | at least 2 | 2.7667 | mA | ss_cold temp=85 vdd=3.1 | met on the schematic |
 | pass device alone: gm at 2 mA with VOUT at 1.8 V | at most 8 | 7.6556 | mS | ff_hot temp=-20 vdd=3.6 | met on the schematic |
 | pass device alone: gm at 2 mA with VOUT at 2.8 V | at most 8 | 6.7835 | mS | ff_hot temp=-20 vdd=3.6 | met on the schematic |
 | pass device alone: gate capacitance at 1 MHz at the dropout point, with its wire load | at most 1 | 0.2723 | pF | ff_hot temp=-20 vdd=3.1 | met on the schematic |
-| divider with the amplifier input as load: fb pole in the 1.8 V range, res_xhigh_po temperature coefficient restored | at least 7 | 8.4913 | MHz | ss_cold temp=-20 | met on the schematic |
-| divider with the amplifier input as load: fb pole in the 2.8 V range, res_xhigh_po temperature coefficient restored | at least 7 | 7.4148 | MHz | ss_cold temp=-20 | met on the schematic |
-| divider ratio error in the 1.8 V range, sigma over the mismatch runs | at most 0.15 | 0.070841 | % | tt, sigma of 40 samples | met on the schematic |
-| divider ratio error in the 2.8 V range, sigma over the mismatch runs | at most 0.15 | 0.13821 | % | tt, sigma of 40 samples | met on the schematic |
+| divider with the amplifier input as load: fb pole in the 1.8 V range, res_xhigh_po temperature coefficient restored | at least 7 | 8.594 | MHz | ss_cold temp=-20 | met on the schematic |
+| divider with the amplifier input as load: fb pole in the 2.8 V range, res_xhigh_po temperature coefficient restored | at least 7 | 7.1325 | MHz | ss_cold temp=-20 | met on the schematic |
+| divider ratio error in the 1.8 V range, sigma over the mismatch runs | at most 0.15 | 0.058714 | % | tt, sigma of 40 samples | met on the schematic |
+| divider ratio error in the 2.8 V range, sigma over the mismatch runs | at most 0.15 | 0.095147 | % | tt, sigma of 40 samples | met on the schematic |
 | range latch toward range 1: NMOS over PMOS current with the node at VIN/2 | at least 5 | 10.301 |  | ss_cold temp=-20 vdd=3.6 vddl=1.62 | met on the schematic |
 | range latch toward range 0: NMOS over PMOS current with the node at VIN/2 | at least 5 | 18.243 |  | ss_cold temp=-20 vdd=3.6 vddl=1.62 | met on the schematic |
 | level shifter with its switch loads: delay from RANGE rising to range_h | at least 1.5, at most 4 | 1.7788 | us | ff_hot temp=-20 vdd=3.6 | met on the schematic |
-| level shifter with its switch loads: delay from RANGE falling to range_h | at least 1.5, at most 4 | 1.6489 | us | ff_hot temp=-20 vdd=3.6 | met on the schematic |
+| level shifter with its switch loads: delay from RANGE falling to range_h | at least 1.5, at most 4 | 1.6491 | us | ff_hot temp=-20 vdd=3.6 | met on the schematic |
 | level shifter with its switch loads: lowest range_hb under a 1 us RANGE pulse | at least 2.8 | 3.1 | V | ff_hot temp=-20 vdd=3.1 | met on the schematic |
-| 1.8 V range: output peak on a 10 us VIN ramp | at most 1.98 | 1.7991 | V | ss_cold temp=-20 | met on the schematic |
-| 1.8 V range: output peak on a 100 us VIN ramp | at most 1.98 | 1.816 | V | ss_cold temp=85 | met on the schematic |
-| 2.8 V range: output peak on a 10 us VIN ramp | at most 3 | 2.9625 | V | tt temp=-20 | met on the schematic |
-| 2.8 V range: output peak on a 100 us VIN ramp | at most 3 | 2.8085 | V | ss_cold temp=85 | met on the schematic |
-| power-up with VDDL held at 0: output peak | at most 1.98 | 1.7991 | V | ss_cold | met on the schematic |
-| VDDL and RANGE fall from 1 while VIN stays: output afterwards | at most 1.98 | 1.7991 | V | ss_cold | met on the schematic |
-| power-up with RANGE left open: output peak | at most 1.98 | 1.7991 | V | ss_cold | met on the schematic |
-| 1.8 V range: output peak under RANGE pulses of 50 ns to 1 us | at most 1.98 | 1.7991 | V | ss_cold temp=-20 | met on the schematic |
-| 1.8 V range, 0.05 mA: next peak over first peak after a 1 uA, 20 ns load kick | at most 0.2 | 0.17939 |  | ff_hot temp=85 vdd=3.6 | met on the schematic |
-| 1.8 V range, 2 mA: next peak over first peak after a 1 uA, 20 ns load kick | at most 0.2 | 0.057444 |  | ff_hot temp=85 vdd=3.1 | met on the schematic |
-| 2.8 V range, 0.05 mA: next peak over first peak after a 1 uA, 20 ns load kick | at most 0.2 | 0.18579 |  | ff_hot temp=85 vdd=3.1 | met on the schematic |
-| 2.8 V range, 2 mA: next peak over first peak after a 1 uA, 20 ns load kick | at most 0.2 | 0.15633 |  | ss_cold temp=-20 vdd=3.6 | met on the schematic |
+| 1.8 V range: output peak on a 10 us VIN ramp | at most 1.98 | 1.7988 | V | ss_cold temp=-20 | met on the schematic |
+| 1.8 V range: output peak on a 100 us VIN ramp | at most 1.98 | 1.8138 | V | tt temp=-20 | met on the schematic |
+| 2.8 V range: output peak on a 10 us VIN ramp | at most 3 | 2.7975 | V | ss_cold temp=-20 | met on the schematic |
+| 2.8 V range: output peak on a 100 us VIN ramp | at most 3 | 2.8103 | V | tt temp=-20 | met on the schematic |
+| power-up with VDDL held at 0: output peak | at most 1.98 | 1.7988 | V | ss_cold | met on the schematic |
+| VDDL and RANGE fall from 1 while VIN stays: output afterwards | at most 1.98 | 1.7988 | V | ss_cold | met on the schematic |
+| power-up with RANGE left open: output peak | at most 1.98 | 1.7988 | V | ss_cold | met on the schematic |
+| 1.8 V range: output peak under RANGE pulses of 50 ns to 1 us | at most 1.98 | 1.7988 | V | ss_cold temp=-20 | met on the schematic |
+| 1.8 V range, 0.05 mA: next peak over first peak after a 1 uA, 20 ns load kick | at most 0.2 | 0.16486 |  | ff_hot temp=85 vdd=3.6 | met on the schematic |
+| 1.8 V range, 2 mA: next peak over first peak after a 1 uA, 20 ns load kick | at most 0.2 | 0.071452 |  | ff_hot temp=-20 vdd=3.6 | met on the schematic |
+| 2.8 V range, 0.05 mA: next peak over first peak after a 1 uA, 20 ns load kick | at most 0.2 | 0.18193 |  | ff_hot temp=85 vdd=3.1 | met on the schematic |
+| 2.8 V range, 2 mA: next peak over first peak after a 1 uA, 20 ns load kick | at most 0.2 | 0.11758 |  | ff_hot temp=-20 vdd=3.6 | met on the schematic |
 | PMOS bias unit current, 1.0 uA at typical | at least 0.7, at most 1.5 | 0.76396 | uA | ss_cold temp=-20 vdd=3.1 | met on the schematic |
 | NMOS bias unit current, 1.0 uA at typical | at least 0.7, at most 1.5 | 0.77564 | uA | ss_cold temp=-20 vdd=3.1 | met on the schematic |
-| 1.8 V range: lowest output, 0.05 to 2 mA in 1 us | at least 1.62 | 1.633 | V | ss_cold temp=85 | met on the schematic |
-| 1.8 V range: highest output, 0.05 to 2 mA in 1 us | at most 1.98 | 1.8008 | V | tt temp=85 | met on the schematic |
+| 1.8 V range: lowest output, 0.05 to 2 mA in 1 us | at least 1.62 | 1.6058 | V | ss_cold temp=-20 | missed on the schematic |
+| 1.8 V range: highest output, 0.05 to 2 mA in 1 us | at most 1.98 | 1.8012 | V | ss_cold temp=85 | met on the schematic |
 | 1.8 V range: time from the start of the edge to stay within 1% of 1.8 V, 0.05 to 2 mA in 1 us | at most 10 | 1.87 | us | ss_cold temp=85 | met on the schematic |
-| 1.8 V range: lowest output, 2 to 0.05 mA in 1 us | at least 1.62 | 1.7955 | V | ff_hot temp=85 | met on the schematic |
-| 1.8 V range: highest output, 2 to 0.05 mA in 1 us | at most 1.98 | 1.9137 | V | ss_cold temp=-20 | met on the schematic |
-| 1.8 V range: time from the start of the edge to stay within 1% of 1.8 V, 2 to 0.05 mA in 1 us | at most 10 | 3.33 | us | ss_cold temp=85 | met on the schematic |
-| 2.8 V range: lowest output, 0.05 to 2 mA in 1 us | at least 2.52 | 2.6897 | V | ss_cold temp=85 | met on the schematic |
-| 2.8 V range: highest output, 0.05 to 2 mA in 1 us | at most 3 | 2.8013 | V | tt temp=85 | met on the schematic |
-| 2.8 V range: time from the start of the edge to stay within 1% of 2.8 V, 0.05 to 2 mA in 1 us | at most 10 | 2.07 | us | ss_cold temp=85 | met on the schematic |
-| 2.8 V range: lowest output, 2 to 0.05 mA in 1 us | at least 2.52 | 2.795 | V | ff_hot temp=85 | met on the schematic |
-| 2.8 V range: highest output, 2 to 0.05 mA in 1 us | at most 3 | 2.9627 | V | ss_cold temp=85 | met on the schematic |
-| 2.8 V range: time from the start of the edge to stay within 1% of 2.8 V, 2 to 0.05 mA in 1 us | at most 10 | 2.91 | us | ss_cold temp=85 | met on the schematic |
-| 2.8 V to 1.8 V range change at 0.05 mA: time to stay within 1% of 1.8 V | at most 20 | 7.8683 | us | ss_cold temp=-20 | met on the schematic |
-| 2.8 V to 1.8 V range change at 0.05 mA: lowest output | at least 1.62 | 1.7075 | V | ss_cold temp=-20 | met on the schematic |
-| 2.8 V to 1.8 V range change at 2 mA: time to stay within 1% of 1.8 V | at most 20 | 4.8251 | us | ss_cold temp=-20 | met on the schematic |
-| 2.8 V to 1.8 V range change at 2 mA: lowest output | at least 1.62 | 1.7457 | V | ff_hot temp=85 | met on the schematic |
-| 1.8 V to 2.8 V range change at 2 mA: time to stay within 1% of 2.8 V | at most 20 | 5.5485 | us | ss_cold temp=85 | met on the schematic |
-| 1.8 V to 2.8 V range change at 2 mA: highest output | at most 3 | 2.8013 | V | tt temp=85 | met on the schematic |
+| 1.8 V range: lowest output, 2 to 0.05 mA in 1 us | at least 1.62 | 1.7951 | V | ff_hot temp=85 | met on the schematic |
+| 1.8 V range: highest output, 2 to 0.05 mA in 1 us | at most 1.98 | 1.9294 | V | ss_cold temp=85 | met on the schematic |
+| 1.8 V range: time from the start of the edge to stay within 1% of 1.8 V, 2 to 0.05 mA in 1 us | at most 10 | 3.39 | us | ss_cold temp=85 | met on the schematic |
+| 2.8 V range: lowest output, 0.05 to 2 mA in 1 us | at least 2.52 | 2.6679 | V | ss_cold temp=85 | met on the schematic |
+| 2.8 V range: highest output, 0.05 to 2 mA in 1 us | at most 3 | 2.8024 | V | ss_cold temp=85 | met on the schematic |
+| 2.8 V range: time from the start of the edge to stay within 1% of 2.8 V, 0.05 to 2 mA in 1 us | at most 10 | 2.31 | us | ss_cold temp=85 | met on the schematic |
+| 2.8 V range: lowest output, 2 to 0.05 mA in 1 us | at least 2.52 | 2.793 | V | ff_hot temp=85 | met on the schematic |
+| 2.8 V range: highest output, 2 to 0.05 mA in 1 us | at most 3 | 2.9923 | V | ss_cold temp=85 | met on the schematic |
+| 2.8 V range: time from the start of the edge to stay within 1% of 2.8 V, 2 to 0.05 mA in 1 us | at most 10 | 3.17 | us | ss_cold temp=85 | met on the schematic |
+| 2.8 V to 1.8 V range change at 0.05 mA: time to stay within 1% of 1.8 V | at most 20 | 8.9894 | us | ss_cold temp=-20 | met on the schematic |
+| 2.8 V to 1.8 V range change at 0.05 mA: lowest output | at least 1.62 | 1.6913 | V | ss_cold temp=-20 | met on the schematic |
+| 2.8 V to 1.8 V range change at 2 mA: time to stay within 1% of 1.8 V | at most 20 | 4.8534 | us | ss_cold temp=-20 | met on the schematic |
+| 2.8 V to 1.8 V range change at 2 mA: lowest output | at least 1.62 | 1.769 | V | ff_hot temp=85 | met on the schematic |
+| 1.8 V to 2.8 V range change at 2 mA: time to stay within 1% of 2.8 V | at most 20 | 5.3539 | us | ss_cold temp=85 | met on the schematic |
+| 1.8 V to 2.8 V range change at 2 mA: highest output | at most 3 | 2.8024 | V | ss_cold temp=85 | met on the schematic |
 | VIN up in 1 us from an all-zero state: time for the PMOS bias unit current to stay above 90% of its final value | at most 5 | 1 | us | ss_cold temp=85 | met on the schematic |
-| VIN up in 1 us from an all-zero state: time for the NMOS bias unit current to stay above 90% of its final value | at most 5 | 1.028 | us | ss_cold temp=85 | met on the schematic |
-| VIN up in 1 us from an all-zero state: output error at the end, 1.8 V range | at most 2 | 0.1618 | % | ff_hot temp=85 | met on the schematic |
-| VIN up in 1 us from an all-zero state: output error at the end, 2.8 V range | at most 2 | 0.17893 | % | ff_hot temp=85 | met on the schematic |
+| VIN up in 1 us from an all-zero state: time for the NMOS bias unit current to stay above 90% of its final value | at most 5 | 1.035 | us | ss_cold temp=85 | met on the schematic |
+| VIN up in 1 us from an all-zero state: output error at the end, 1.8 V range | at most 2 | 0.24029 | % | ff_hot temp=85 | met on the schematic |
+| VIN up in 1 us from an all-zero state: output error at the end, 2.8 V range | at most 2 | 0.25159 | % | ff_hot temp=85 | met on the schematic |
 | devices whose .noise contribution is negative or NaN, in either range | at most 0 | 7 |  | ss_cold | missed on the schematic |
 
 ## Using it
@@ -115,18 +115,20 @@ Figures from `signoff run signoff/orr_dual_range_ldo.toml` (kind models) on the 
 On a fresh machine with the tools listed below:
 
 ```
-make typ     # netlists the schematics and runs the whole regulator at typical
-make test    # unit tests of the measurements, then signoff run on every corner
+make typ       # netlists the schematics, draws the core and runs the whole regulator at typical
+make test      # unit tests of the measurements, then signoff run on both configurations
+make layout    # draws the core with Magic into build/layout/
+make extract   # DRC, LVS and extraction of the core, its own row, then the regulator at typical
 ```
 
 `make corners` runs the specification rows at every corner and `make mc` the 40-run fixed-seed mismatch
-set of the yield row. `make crossings` runs the block benches and the short whole-regulator benches at
-the crossings of the specification's ranges, outside CI (about 17 minutes on 2 cores), and
-`doc/verification.rst` records what they gave. `make netlists` only netlists the xschem leaves into
-`build/netlist/`.
+sets. `make crossings` runs the block benches and the short whole-regulator benches at the crossings of
+the specification's ranges, outside CI, and `doc/verification.rst` records what they gave.
+`make netlists` only netlists the xschem leaves into `build/netlist/`. `make doc/ldo_core_layout.png`
+redraws the committed picture of the layout with KLayout's Python module ($PYTHON_EXE).
 
-The project needs the SKY130 kit (sky130A under PDK_ROOT) and these tools: xschem, ngspice, Python 3 with
-NumPy and pytest, GNU make, and `signoff`, the sign-off command. `.ci/run` installs the Python packages
+The project needs the SKY130 kit (sky130A under PDK_ROOT) and these tools: xschem, ngspice, Magic, Python 3
+with NumPy and pytest, GNU make, and `signoff`, the sign-off command. `.ci/run` installs the Python packages
 and make, and stops with a message when another one is missing. `signoff` judges every row of the
 specification from the benches here. Only its verdict SIGNOFF PASS is signed off. Today the verdict is
 SIGNOFF OPEN: what is not met or not built stands in `signoff/pending`, which `make test` prints.
@@ -148,7 +150,8 @@ SIGNOFF OPEN: what is not met or not built stands in `signoff/pending`, which `m
 |---|---|
 | `xschem/` | leaf cells, one block a file |
 | `netlist/` | `ldo_core.spice` (amplifier, second stage, compensation and output window) and the whole IP |
+| `layout/` | `ldo_core.tcl`, the Magic script that draws the core, and `plot.py`, which renders doc/ldo_core_layout.png |
 | `benches/` | ngspice decks, one per group of rows, `measure.py`, which turns their output into figures, block benches in `blocks/` and the crossings configuration |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (the regulator, and the drawn core alone), the locked limits and the pending list |
 | `tests/` | unit tests of the measurements and the planted faults |
-| `doc/` | design review, design notes and verification records |
+| `doc/` | design review, design notes, verification records and the picture of the core's layout |
