@@ -410,6 +410,9 @@ def bench_loop(folder):
 
 K_T = 1.380649e-23 * 300.15
 
+# one res_xhigh_po_5p73 unit of the divider, 28 um long, at typical
+DIVIDER_UNIT_OHM = 10e3
+
 
 def bench_noise(folder):
     out = {}
@@ -423,7 +426,7 @@ def bench_noise(folder):
         # The kit's xhigh_po bodies make no noise in ngspice, so the divider's
         # thermal noise is added as 4kT Rth at fb, taken to VOUT by 1/beta.
         beta = 1.2 / nominal
-        rth = 21 * 20e3 * beta * (1 - beta)
+        rth = 21 * DIVIDER_UNIT_OHM * beta * (1 - beta)
         divider = math.sqrt(4 * K_T * rth * (1e5 - 10)) / beta
         out[f'vn_{name}_uvrms'] = 1e6 * math.sqrt(total ** 2 + divider ** 2)
         out[f'div_est_{name}_uvrms'] = 1e6 * divider

@@ -214,8 +214,9 @@ With a fixed tail of about 1.5 uA (W=3), the 1 us step from 0.05 to 2 mA in the 
 1.6126 V at ss, 85 C, 3.1 V, and 6 of 12 mismatch samples went below 1.62 V in the review's scratch runs
 (R24). At 50 uA the tail barely moves v1, so only the push of ldo_clamp catches the dip. A W=5 tail gave
 1.642 V but lifted the 10 us power-up in the 2.8 V range to 3.03 V, because the larger tail slews harder
-out of dropout. The tail is now W=4 (about 2 uA): 1.633 V and 2.96 V (signoff run of the models
-configuration, ss_cold and tt).
+out of dropout. The tail was then W=4 (about 2 uA): 1.633 V and 2.96 V (signoff run of the models
+configuration, ss_cold and tt). Once the core was drawn it went to W=5 (see the output window's push
+below).
 
 Drawn wiring on the mirror node
 -------------------------------
@@ -223,22 +224,29 @@ The first extraction of the drawn core put 58 fF on d and 23 fF to ground on v1,
 and 15 fF of the wire loads, and the 1 uA kick in the 2.8 V range at 2 mA rang with a ratio of 0.24 at
 tt, -20 C, 3.6 V (limit 0.2). Scratch runs of that extracted netlist showed the kick going back to 0.17
 with the caps on d removed and to 0.12 with all wiring removed, so the pole at d and the v1 pole had
-moved into the outer local loop. The mirror and second-stage units went from W=2 L=4 to W=1 L=2, which
-keeps their current density and cuts their gate capacitance by four. In the layout, every net gets a
-met3 spine near its own terminals instead of at the left edge, and d, v1 and fb get an empty track on
-each side and 2 um to the next spine. The worst kick is now below 0.2 at every corner (signoff sim of
-the loop bench, tt, ss_cold and ff_hot). The smaller units raise the flicker noise of the mirror, and
-the 1.8 V range's noise went from 89 to 162 uVrms (a stretch row).
+moved into the outer local loop. Mirror and second-stage units of W=1 L=2 (same current density, a
+quarter of the gate) brought it to 0.18, but the mirror's flicker noise took the 1.8 V range from 89 to
+162 uVrms, and a review run saw the offset spread grow by a third. The units are W=2 L=4 again. What
+holds the kick now is the layout and Cm2. Every net gets a met3 spine near its own terminals instead of
+at the left edge, d, v1 and fb take the lowest tracks of each channel with an empty track on each side,
+and the buffer's gates and the window's pair sit beside the mirror and the first-stage pair. Cm2 in the
+2.8 V range is 2.4 pF (C20) instead of 2 pF, and the switched units are 0.8 pF, so the 1.8 V range keeps
+4 pF. In a scratch run the larger C20 alone took the kick from 0.196 to 0.119 (ff, -20 C, 3.6 V). PSRR at
+10 kHz went from 34.7 to 33.0 dB.
 
 Wiring on the output window's push
 ----------------------------------
 With the core drawn, the 1 us step from 0.05 to 2 mA in the 1.8 V range fell to 1.55 V at ss, 85 C
 (limit 1.62 V). The window's low side rests with lo near 0.2 V and must charge it to an NMOS threshold
 before M12 pulls pu down, and the wiring on lo and pu (about 30 fF each) made that take 0.3 us, by which
-time the output had fallen 200 mV. Moving the low-side devices next to each other and M11, M12 to L=1,
-with M12 three times M11, brought it to 1.60 V. A stronger push (M14 two and four times wider) did not
-move the lowest point at all and overshot to 2.02 V, because the dip is over before the push comes on.
-A direct pull-down of v2 from pu latched the output at 2.75 V. The row stays open.
+time the output had fallen 200 mV. We tried three things. A stronger push (M14 two and four times wider)
+did not move the lowest point at all and overshot to 2.02 V, because the dip is over before the push
+comes on. A direct pull-down of v2 from pu latched the output at 2.75 V. Moving the low-side devices next
+to each other, with M11 and M12 at L=1 and M12 three times M11, brought it to 1.60 V, and that change is
+kept. The row was met only once the fixed tail went from W=4 to W=5 (about 2.5 uA): 1.628 V at ss_cold,
+85 C. The larger tail had lifted the 10 us power-up in the 2.8 V range to 3.03 V before (see the fixed
+tail note below), but with M20 it now peaks at 2.83 V. The light-load kick in the 2.8 V range rises to
+0.192 against 0.2.
 
 Faster push overshoots start-up
 -------------------------------

@@ -269,20 +269,20 @@ the layout were changed.
        at ff_hot (limit 0.2). The wiring on ``d`` (58 fF) and ``v1`` moved their poles into the outer
        local loop.
      - serious
-     - Mirror and second-stage units W=1 L=2, nets near their terminals with ``d``, ``v1`` and ``fb``
-       spaced from their neighbours, and C20 2.4 pF with C23, C24 0.8 pF each, so Cm2 is 2.4 pF in the
-       2.8 V range and still 4 pF in the 1.8 V range. The kick is now 0.118 at worst, and PSRR at 10 kHz
-       33.0 dB.
+     - Nets near their terminals with ``d``, ``v1`` and ``fb`` on the lowest tracks and spaced from
+       their neighbours, and C20 2.4 pF with C23, C24 0.8 pF each, so Cm2 is 2.4 pF in the 2.8 V range
+       and still 4 pF in the 1.8 V range. Smaller mirror units (W=1 L=2) also helped, but were backed out
+       for their noise and offset (R30). The kick at 2 mA is now 0.166 at worst.
      - kick_hi_full and the other kick rows at every corner, both VIN ends and both temperature ends;
        psrr_10k.
    * - R27
      - The 1 us step from 0.05 to 2 mA in the 1.8 V range fell to 1.55 V at ss_cold, 85 C. The wiring
        on the output window's ``lo`` and ``pu`` delayed its push by about 0.3 us.
      - serious
-     - The low-side devices sit together, M11 and M12 are L=1 and M12 is three times M11. The lowest
-       output is now 1.606 V (ss_cold, -20 C), still under 1.62 V. Three attempts are recorded in the
-       design notes, and the row stays on the pending list.
-     - fast_step_lo_up_min at every corner and both temperature ends (open).
+     - The low-side devices sit together, M11 and M12 are L=1 and M12 is three times M11, and the fixed
+       tail is W=5 (about 2.5 uA). The lowest output is now 1.628 V (ss_cold, 85 C). The light-load kick
+       in the 2.8 V range rises to 0.192.
+     - fast_step_lo_up_min at every corner and both temperature ends; kick_hi_light.
    * - R28
      - With the faster low side, the 10 us VIN ramp in the 1.8 V range peaked at 2.83 V (ss, -20 C),
        because the push acted freely from 0 V after the VIN-ready hold.
@@ -297,3 +297,64 @@ the layout were changed.
      - The divider units are res_xhigh_po_5p73 at the same length, so the string has half the
        resistance and the same ratio spread. The pole is now 7.33 MHz, and the string costs 4 to 7 uA more.
      - divider_pole_lo, divider_pole_hi, divider_sigma_lo, divider_sigma_hi, iq.
+
+Review of the drawn core
+------------------------
+
+A reviewer who had no part in the layout got the specification and a description of the change (the
+drawn core, W=1 L=2 mirror units, the window's faster low side with M20, the turned MIM plates and the
+wider divider units), read the diff and the layout script, and ran the benches and scratch decks of the
+extracted netlist. The findings below are those that led to changes or stay open; the reviewer found
+no fault in the main loop's margins, the range changes, power-up, start-up, PSRR or quiescent current,
+and the push stayed off at all 48 nominal and 160 mismatch operating points tried, also with a 60 mV
+amplifier offset forced at ss_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R30
+     - W=1 L=2 mirror units raised the offset sigma at fb from 7.9 to 10.3 mV (ff, 85 C, 3.6 V, 1.8 V
+       range, 50 uA), put 2 of 40 mismatch runs outside 2% in the 1.8 V range (worst -2.51%), and took
+       the 1.8 V range's noise to 156 uVrms at tt. The core's offset rows were nominal only.
+     - serious
+     - The units are W=2 L=4 again (R26 has what now holds the kick), and noise_lo is back to 89.8 uVrms.
+       ldo_core.toml gained core_offset_sigma_lo over 40 mismatch runs (5.93 mV against 8 mV).
+     - core_offset_sigma_lo; noise_lo; the 1.8 V range's 40-seed error set of make mc.
+   * - R31
+     - The 2.8 V range's kick at 2 mA passed only at nominal: 0.196 at ff, -20 C, 3.6 V, and 11 of 20
+       mismatch seeds above 0.2 (worst 0.209), with C20 at 2 pF.
+     - serious
+     - C20 is 2.4 pF (R26). The nominal worst is 0.166.
+     - kick_hi_full at every corner; the kick set of make mc.
+   * - R32
+     - The cm1_to_v1 fault rebuilt only the netlists, so its Cm1 in the layout was never drawn, and its
+       layout hunk no longer applied.
+     - serious
+     - The fault patches the schematic and the layout script alike and builds both.
+     - the faults check.
+   * - R33
+     - Runs with --schematic stop on the nodesets, which name the extracted core's flat nets
+       (``xcore.xea_tail``, ``xcore.xcomp_x``).
+     - minor
+     - None yet. CI and every row run on the extracted core, where the names hold.
+     - none; written down here.
+   * - R34
+     - The 42 um VOUT sink shares 0.32 um met2 tracks and a 0.4 um met3 VSS spine with the mirror's and
+       the bias's sources. At about 1 mA that is an estimated 7 to 8 mV between rows, by hand from sheet
+       resistance; the extraction is capacitance only.
+     - minor
+     - None yet.
+     - none; written down here.
+   * - R35
+     - The guard rings were li only, tied to their rail at one corner, about 4 kohm to the far end of a
+       190 um row.
+     - minor
+     - Met1 with contacts along the bottom and both sides of every ring, and rail straps at both top
+       corners.
+     - LVS and DRC of ldo_core.

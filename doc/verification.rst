@@ -28,7 +28,7 @@ channel below them. The matching the circuit needs is drawn as follows:
    * - first-stage pair M1, M2
      - one diffusion, four fingers of W=4.5 in the order ABBA, with a dummy on each side
    * - mirror M3, M4 and second-stage units
-     - one row of W=1 L=2 units, G M3 G G M4 G, with a dummy at each end, so the mirror and the second
+     - one row of W=2 L=4 units, G M3 G G M4 G, with a dummy at each end, so the mirror and the second
        stage see the same density
    * - buffer sources M1, M2 and replica M17
      - one row, M1 M17 M2, dummies at both ends; the sinks M13, M14, M20 and their diode M45 likewise
@@ -36,9 +36,13 @@ channel below them. The matching the circuit needs is drawn as follows:
      - Cm1's seven units in the top row, Cm2 and the bias decoupling units in the row below, the four
        switches in the nmos row directly under them
 
+Each channel gives ``d``, ``v1`` and ``fb`` its lowest tracks, for the shortest straps, with an empty
+track on each side, and their spines keep 2 um from any other. The rings carry met1 with contacts along
+their bottom and sides, and tie to their rail at both top corners.
+
 ``make extract`` runs ``signoff run signoff/ldo_core.toml``: the kit's KLayout deck and Magic's full
-rules, LVS by netgen against the four leaves, capacitance extraction, and the core's own row, its input
-offset with an ideal divider. The run of 2026-12-23 gave:
+rules, LVS by netgen against the four leaves, capacitance extraction, and the core's own rows, its input
+offset with an ideal divider, nominal and over 40 mismatch runs. The run of 2026-12-23 gave:
 
 .. list-table::
    :header-rows: 1
@@ -51,11 +55,13 @@ offset with an ideal divider. The run of 2026-12-23 gave:
    * - LVS
      - match
    * - area
-     - 28,757 um2 (187 by 151 um)
+     - 29,455 um2 (195 by 149 um)
    * - wiring capacitance, all nets
-     - 2,000 fF
+     - 2,075 fF
    * - core_offset_lo, core_offset_hi (limit 5 mV either way)
-     - -0.76 mV, -0.59 mV at worst
+     - -0.72 mV, -0.59 mV at worst
+   * - core_offset_sigma_lo (limit 8 mV)
+     - 5.93 mV at tt
    * - planted layout fault (the M4 finger's drain strap on ``d``)
      - caught by LVS
 
@@ -72,29 +78,29 @@ Cm1 and Cm2.
      - Of it to VSS or VIN
      - Estimate it replaced
    * - ``d``
-     - 48 fF
-     - 20 fF
+     - 46 fF
+     - 22 fF
      - 10 fF
    * - ``v1``
-     - 152 fF
-     - 22 fF
-     - 15 fF (104 fF of the 152 is to ``z``)
+     - 144 fF
+     - 25 fF
+     - 15 fF (103 fF of the 144 is to ``z``)
    * - ``v2``
-     - 42 fF
-     - 18 fF
+     - 54 fF
+     - 23 fF
      - 5 fF
    * - ``x``
-     - 309 fF
-     - 40 fF
+     - 310 fF
+     - 43 fF
      - 10 fF
    * - ``fb``
-     - 33 fF
+     - 23 fF
      - 11 fF
      - 10 fF (in ldo_divider)
 
-The first extraction broke three rows that the schematic met: the 2.8 V range's kick at 2 mA, the
-power-up once the output window was made faster, and the fb pole. The design notes give each cause and
-fix. The fast 1.8 V load step of 0.05 to 2 mA in 1 us stays open on the pending list.
+The first extraction broke four rows that the schematic met: the 2.8 V range's kick at 2 mA, the fast
+1.8 V load step, the power-up once the output window was made faster, and the fb pole. The design notes
+and the design review (R26 to R29) give each cause and fix.
 
 Estimated wire loads
 --------------------

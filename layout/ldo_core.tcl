@@ -42,24 +42,25 @@ proc rect {layer x1 y1 x2 y2} {
 
 set rows {}
 
-# row 0, nmos: first-stage mirror among the second-stage units, output window low side, buffer gates and sinks
+# row 0, nmos: first-stage mirror among the second-stage units, buffer gates, output window low side,
+# buffer sinks
 lappend rows {n {
-    {stack 1 2 {VSS VSS VSS}}
-    {stack 1 2 {VSS v1 v2}}
-    {stack 1 2 {VSS d d}}
-    {stack 1 2 {VSS v1 v2}}
-    {stack 1 2 {VSS v1 v2}}
-    {stack 1 2 {VSS d v1}}
-    {stack 1 2 {VSS v1 v2}}
-    {stack 1 2 {VSS VSS VSS}}
-    {stack 0.42 8 {VSS d quiet}}
     {stack 2 0.5 {VSS fb en}}
+    {stack 2 4 {VSS VSS VSS}}
+    {stack 2 4 {VSS v1 v2}}
+    {stack 2 4 {VSS d d}}
+    {stack 2 4 {VSS v1 v2}}
+    {stack 2 4 {VSS v1 v2}}
+    {stack 2 4 {VSS d v1}}
+    {stack 2 4 {VSS v1 v2}}
+    {stack 2 4 {VSS VSS VSS}}
+    {stack 2.5 1 {x ncg d ncg x ncg d ncg x ncg d}}
+    {stack 2.5 1 {x ncg d ncg x ncg d ncg x ncg d}}
+    {stack 0.42 8 {VSS d quiet}}
     {stack 1.26 1 {en lo pu}}
     {stack 0.42 1 {VSS lo lo}}
     {stack 1 4 {VSS nbias lo}}
     {stack 0.42 20 {VSS nbias lo}}
-    {stack 2.5 1 {x ncg d ncg x ncg d ncg x ncg d}}
-    {stack 2.5 1 {x ncg d ncg x ncg d ncg x ncg d}}
     {stack 2.5 1 {xr2 ncg psrc ncg xr2 ncg psrc ncg xr2 ncg psrc}}
     {stack 3 10 {VSS VSS VSS}}
     {stack 3 10 {VSS nsink x}}
@@ -69,23 +70,23 @@ lappend rows {n {
     {stack 3 10 {VSS VSS VSS}}
 }}
 
-# row 1, pmos: first-stage pair and tails, second-stage load, output window pair, pull-up and push
+# row 1, pmos: first-stage pair and tails, output window pair, push and pull-up, second-stage load
 lappend rows {p {
     {stack 4 4 {VIN VIN VIN}}
     {stack 4.5 4 {d vref tail fb v1 fb tail vref d}}
     {stack 4 4 {VIN VIN VIN}}
-    {stack 4 4 {VIN pbias tail}}
+    {stack 4 1 {hi vref ctail fb lo fb ctail vref hi}}
+    {stack 5 4 {VIN pbias tail}}
     {stack 2 0.5 {limit v2 tail}}
-    {stack 4 4 {VIN pbias limit pbias VIN pbias limit pbias VIN pbias limit pbias VIN}}
-    {stack 4 4 {VIN pbias v2 pbias VIN pbias v2 pbias VIN pbias v2 pbias VIN pbias v2 pbias VIN}}
+    {stack 5 0.5 {push pu v1 pu push}}
+    {stack 4 4 {VIN pbias push pbias VIN pbias push}}
     {stack 0.42 1 {VIN ready pu}}
     {stack 2 4 {VIN quiet pu}}
     {stack 2 4 {VIN quiet quiet}}
     {stack 0.5 2 {VIN pu pu}}
-    {stack 5 0.5 {push pu v1 pu push}}
-    {stack 4 4 {VIN pbias push pbias VIN pbias push}}
-    {stack 4 1 {hi vref ctail fb lo fb ctail vref hi}}
     {stack 4 4 {VIN pbias ctail}}
+    {stack 4 4 {VIN pbias limit pbias VIN pbias limit pbias VIN pbias limit pbias VIN}}
+    {stack 4 4 {VIN pbias v2 pbias VIN pbias v2 pbias VIN pbias v2 pbias VIN pbias v2 pbias VIN}}
 }}
 
 # row 2, pmos: buffer cascodes, sources with replica, bias
@@ -203,23 +204,33 @@ proc draw_res {x y L a b} {
     return $found
 }
 
-# guard ring: p taps to VSS around nmos, n taps to VIN inside the nwell around pmos
+# guard ring: p taps to VSS around nmos, n taps to VIN inside the nwell around pmos. Met1 runs over the
+# bottom and sides, where no strap crosses, and the rail's straps leave from both top corners.
 proc draw_ring {type x1 y1 x2 y2} {
     global ring_w
-    if {$type eq "n"} { set tap mvpsd; set tc mvpsc } else { set tap mvnsd; set tc mvnsc }
+    if {$type eq "n"} { set tap mvpsd; set tc mvpsc; set rail VSS } else { set tap mvnsd; set tc mvnsc; set rail VIN }
     set w $ring_w
-    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + $w}] \
-                            $x1 [expr {$y2 - $w}] $x2 $y2 \
-                            $x1 $y1 [expr {$x1 + $w}] $y2 \
-                            [expr {$x2 - $w}] $y1 $x2 $y2] {
+    set sides [list $x1 $y1 $x2 [expr {$y1 + $w}] \
+                    $x1 [expr {$y2 - $w}] $x2 $y2 \
+                    $x1 $y1 [expr {$x1 + $w}] $y2 \
+                    [expr {$x2 - $w}] $y1 $x2 $y2]
+    set i 0
+    foreach {a b c d} $sides {
         rect $tap $a $b $c $d
         rect $tc [expr {$a + 0.12}] [expr {$b + 0.12}] [expr {$c - 0.12}] [expr {$d - 0.12}]
         rect locali [expr {$a + 0.04}] [expr {$b + 0.04}] [expr {$c - 0.04}] [expr {$d - 0.04}]
+        if {$i != 1} {
+            rect viali [expr {$a + 0.12}] [expr {$b + 0.12}] [expr {$c - 0.12}] [expr {$d - 0.12}]
+            rect metal1 [expr {$a + 0.06}] [expr {$b + 0.06}] [expr {$c - 0.06}] [expr {$d - 0.06}]
+        }
+        incr i
     }
-    # the rail's strap leaves from the top left corner
-    set xc [expr {$x1 + 0.205}]
-    rect viali [expr {$xc - 0.085}] [expr {$y2 - 0.29}] [expr {$xc + 0.085}] [expr {$y2 - 0.12}]
-    return [list [expr {$type eq "n" ? "VSS" : "VIN"}] $xc [expr {$y2 - 0.35}]]
+    set found {}
+    foreach xc [list [expr {$x1 + 0.205}] [expr {$x2 - 0.205}]] {
+        rect viali [expr {$xc - 0.085}] [expr {$y2 - 0.29}] [expr {$xc + 0.085}] [expr {$y2 - 0.12}]
+        lappend found [list $rail $xc [expr {$y2 - 0.35}]]
+    }
+    return $found
 }
 
 # placement in x
@@ -282,13 +293,19 @@ foreach net $spines {
 }
 set left [expr {0.5 + $i * $spine_pitch + 2.0}]
 
-# tracks of a channel, bottom up. d and v1 get an empty track on each side, since their capacitance
-# sets the poles of the outer local loop, and so does fb, whose load sets the divider's pole.
+# tracks of a channel, bottom up. d and v1 take the lowest tracks, for the shortest straps, with an
+# empty track on each side, since their capacitance sets the poles of the outer local loop. So does fb,
+# whose load sets the divider's pole.
 set quiet_nets {d v1 fb}
 proc place_tracks {k} {
     global chan_nets chan_y0 track_y track_pitch track_w quiet_nets
-    set i 0
+    set first {}
+    set rest {}
     foreach net $chan_nets($k) {
+        if {[lsearch -exact $quiet_nets $net] >= 0} { lappend first $net } else { lappend rest $net }
+    }
+    set i 0
+    foreach net [concat $first $rest] {
         set quiet [expr {[lsearch -exact $quiet_nets $net] >= 0}]
         if {$quiet && $i > 0} { incr i }
         dict set track_y $k $net [expr {$chan_y0($k) + $i * $track_pitch + $track_w / 2}]
@@ -317,7 +334,7 @@ foreach row $rows {
     } else {
         rect nwell [expr {$rx1 - 0.6}] [expr {$ry1 - 0.6}] [expr {$rx2 + 0.6}] [expr {$ry2 + 0.6}]
     }
-    set found [list [draw_ring $type $rx1 $ry1 $rx2 $ry2]]
+    set found [draw_ring $type $rx1 $ry1 $rx2 $ry2]
     set x [expr {$rx1 + $ring_w + $ring_gap}]
     set yd [expr {$ry1 + $ring_w + $ring_gap + $endcap}]
     foreach item $items {

@@ -623,6 +623,14 @@ def test_noise_counts_nan_devices(tmp_path):
     assert out['vn_lo_uvrms'] > 1e6 * 1e-7 * math.sqrt(1e5 - 10)
 
 
+def test_noise_divider_estimate_of_21_units_of_10_kohm(tmp_path):
+    # 1.8 V range: Rth = 210 kohm * 2/3 * 1/3, 4kT Rth over 10 Hz to 100 kHz, times 1/beta = 1.5
+    noise_files(tmp_path, 'onoise_total = 3e-5\n')
+    out = measure.bench_noise(tmp_path)
+    assert out['div_est_lo_uvrms'] == pytest.approx(13.19, rel=0.01)
+    assert out['div_est_hi_uvrms'] > out['div_est_lo_uvrms']
+
+
 def test_noise_fails_on_an_operating_point_above_vin(tmp_path):
     noise_files(tmp_path, 'onoise_total = 3e-5\n')
     (tmp_path / 'noise_op_hi.txt').write_text('v(vout) = 2.8\nv(vin) = 2.7\n')

@@ -13,12 +13,12 @@ C {opin.sym} -400 -250 0 0 {name=p6 lab=v1}
 C {iopin.sym} -400 -220 0 0 {name=p7 lab=d}
 C {ipin.sym} -400 -190 0 0 {name=p8 lab=v2}
 T {ldo_ea: PMOS-input pair, NMOS mirror load} -400 -520 0 0 0.35 0.35 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -300 0 0 {name=M0 W=4 L=4 nf=1 mult=1}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -300 0 0 {name=M0 W=5 L=4 nf=1 mult=1}
 C {lab_pin.sym} 20 -270 0 1 {name=l8 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -20 -300 0 0 {name=l9 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 20 -330 0 1 {name=l10 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 20 -300 0 1 {name=l11 sig_type=std_logic lab=VIN}
-T {M0 W=4 L=4  fixed tail, about 2 uA. Less lets a 1 us load step at 50 uA dip under 1.62 V, more overshoots the 10 us power-up and costs light-load margin} 60 -320 0 0 0.25 0.25 {}
+T {M0 W=5 L=4  fixed tail, about 2.5 uA. Less lets a 1 us load step at 50 uA dip under 1.62 V, more costs light-load margin} 60 -320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -200 -100 0 0 {name=M1 W=9 L=4 nf=1 mult=1}
 C {lab_pin.sym} -180 -70 0 1 {name=l12 sig_type=std_logic lab=d}
 C {lab_pin.sym} -220 -100 0 0 {name=l13 sig_type=std_logic lab=vref}
@@ -30,13 +30,13 @@ C {lab_pin.sym} 220 -70 0 1 {name=l16 sig_type=std_logic lab=v1}
 C {lab_pin.sym} 180 -100 0 0 {name=l17 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 220 -130 0 1 {name=l18 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 220 -100 0 1 {name=l19 sig_type=std_logic lab=VIN}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} -200 150 0 0 {name=M3 W=1 L=2 nf=1 mult=1}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -200 150 0 0 {name=M3 W=2 L=4 nf=1 mult=1}
 C {lab_pin.sym} -180 120 0 1 {name=l20 sig_type=std_logic lab=d}
 C {lab_pin.sym} -220 150 0 0 {name=l21 sig_type=std_logic lab=d}
 C {lab_pin.sym} -180 180 0 1 {name=l22 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -180 150 0 1 {name=l23 sig_type=std_logic lab=VSS}
-T {M3 M4 W=1 L=2  the unit of ldo_gain, so v1 sits near d. The small gate keeps the pole at d above the outer local loop once the drawn wiring loads d} -140 130 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 150 0 0 {name=M4 W=1 L=2 nf=1 mult=1}
+T {M3 M4 W=2 L=4  the unit of ldo_gain, so v1 sits near d. W=1 L=2 gave more kick margin but 162 uVrms of noise and a wider offset spread} -140 130 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 150 0 0 {name=M4 W=2 L=4 nf=1 mult=1}
 C {lab_pin.sym} 220 120 0 1 {name=l24 sig_type=std_logic lab=v1}
 C {lab_pin.sym} 180 150 0 0 {name=l25 sig_type=std_logic lab=d}
 C {lab_pin.sym} 220 180 0 1 {name=l26 sig_type=std_logic lab=VSS}

@@ -16,23 +16,23 @@ C {lab_pin.sym} -20 -250 0 0 {name=l7 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 20 -280 0 1 {name=l8 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 20 -250 0 1 {name=l9 sig_type=std_logic lab=VIN}
 T {M0 W=32 L=4  load, about 13 uA} 60 -270 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} -300 50 0 0 {name=M1 W=1 L=2 nf=1 mult=1}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -300 50 0 0 {name=M1 W=2 L=4 nf=1 mult=1}
 C {lab_pin.sym} -280 20 0 1 {name=l10 sig_type=std_logic lab=v2}
 C {lab_pin.sym} -320 50 0 0 {name=l11 sig_type=std_logic lab=v1}
 C {lab_pin.sym} -280 80 0 1 {name=l12 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -280 50 0 1 {name=l13 sig_type=std_logic lab=VSS}
-T {M1..M4 W=1 L=2  four units of the mirror device at about 3 uA each. The small gates keep the v1 pole up against the drawn wiring} -240 30 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} -100 50 0 0 {name=M2 W=1 L=2 nf=1 mult=1}
+T {M1..M4 W=2 L=4  four units of the mirror device at about 3 uA each. L=4 keeps gm2 and moves the v1 pole up} -240 30 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -100 50 0 0 {name=M2 W=2 L=4 nf=1 mult=1}
 C {lab_pin.sym} -80 20 0 1 {name=l14 sig_type=std_logic lab=v2}
 C {lab_pin.sym} -120 50 0 0 {name=l15 sig_type=std_logic lab=v1}
 C {lab_pin.sym} -80 80 0 1 {name=l16 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -80 50 0 1 {name=l17 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 50 0 0 {name=M3 W=1 L=2 nf=1 mult=1}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 50 0 0 {name=M3 W=2 L=4 nf=1 mult=1}
 C {lab_pin.sym} 120 20 0 1 {name=l18 sig_type=std_logic lab=v2}
 C {lab_pin.sym} 80 50 0 0 {name=l19 sig_type=std_logic lab=v1}
 C {lab_pin.sym} 120 80 0 1 {name=l20 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 120 50 0 1 {name=l21 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 50 0 0 {name=M4 W=1 L=2 nf=1 mult=1}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 50 0 0 {name=M4 W=2 L=4 nf=1 mult=1}
 C {lab_pin.sym} 320 20 0 1 {name=l22 sig_type=std_logic lab=v2}
 C {lab_pin.sym} 280 50 0 0 {name=l23 sig_type=std_logic lab=v1}
 C {lab_pin.sym} 320 80 0 1 {name=l24 sig_type=std_logic lab=VSS}

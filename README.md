@@ -28,7 +28,7 @@ fast load edges and range changes without wind-up.
 
 ## Results
 
-Figures from `signoff run signoff/orr_dual_range_ldo.toml` (kind models) at tt, ss_cold and ff_hot and at the VIN, VDDL and temperature ends each row names. The core (ldo_ea, ldo_gain, ldo_comp, ldo_clamp) runs as its capacitance-extracted layout, and the outer leaves as schematic netlists with estimated wire loads on every net, so every figure below is on the extracted core. "Worst" is the worst value over those conditions, and "Where" the condition that gave it. The table is copied from that run's `spec/table.md`, where signoff's status reads "on the schematic" for rows that also involve the schematic leaves. No figure comes from the model yet. The drawn core itself is judged by `signoff run signoff/ldo_core.toml` (kind analog): DRC and LVS clean, 28,757 um2 and 2,000 fF of wiring, as doc/verification.rst records.
+Figures from `signoff run signoff/orr_dual_range_ldo.toml` (kind models) at tt, ss_cold and ff_hot and at the VIN, VDDL and temperature ends each row names. The core (ldo_ea, ldo_gain, ldo_comp, ldo_clamp) runs as its capacitance-extracted layout, and the outer leaves as schematic netlists with estimated wire loads on every net, so every figure below is on the extracted core. "Worst" is the worst value over those conditions, and "Where" the condition that gave it. The table is copied from that run's `spec/table.md`, where signoff's status reads "on the schematic" for rows that also involve the schematic leaves. No figure comes from the model yet. The drawn core itself is judged by `signoff run signoff/ldo_core.toml` (kind analog): DRC and LVS clean, 29,455 um2 and 2,075 fF of wiring, as doc/verification.rst records.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
