@@ -8,9 +8,11 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CROSSINGS := benches/crossings.toml
 CROSSING_CORNERS := ss_hot ff_cold ff_hot_low_vin sf_cold fs_cold ss_low_passives ff_high_passives
 CROSSING_BENCHES := pass divider latch deglitch bias dc range_step glitch startup loop psrr
+RAMPS := benches/ramps.toml
+RAMP_CORNERS := tt ss_cold ff_hot $(CROSSING_CORNERS)
 SIM_CORES ?= 2
 
-.PHONY: netlists typ corners mc crossings unit test pending
+.PHONY: netlists typ corners mc crossings ramps unit test pending
 
 netlists: $(NETLISTS)
 
@@ -42,6 +44,19 @@ crossings: netlists
 				--out build/crossings/$$bench/$$corner > $$log 2>&1 || failed="$$failed $$bench.$$corner"; \
 			grep '^row ' $$log || echo "no row printed, see $$log"; \
 		done; \
+	done; \
+	test -z "$$failed" || { echo "failed:$$failed"; exit 1; }
+
+# Power-up on VIN ramps of 3 us to 1 ms at both load ends, at the sign-off corners and the crossings.
+# As with the crossings, every corner runs even after a failure.
+ramps: netlists
+	@mkdir -p build/ramps; failed=""; \
+	for corner in $(RAMP_CORNERS); do \
+		log=build/ramps/$$corner.log; \
+		echo "ramps $$corner"; \
+		signoff sim $(RAMPS) ramps --corner $$corner -j $(SIM_CORES) --out build/ramps/$$corner \
+			> $$log 2>&1 || failed="$$failed $$corner"; \
+		grep '^row ' $$log || echo "no row printed, see $$log"; \
 	done; \
 	test -z "$$failed" || { echo "failed:$$failed"; exit 1; }
 

@@ -452,6 +452,41 @@ def bench_powerup(folder):
     return out
 
 
+SETTLE_BAND = 0.01
+RELEASE_LOOK = 10e-6
+
+
+def ramp_figures(t, vout, vin, source, ready, nominal):
+    """Peak, farthest excursion outside -0.1 V to VIN, the last release of the VIN-ready hold, and
+    the time after the end of the VIN ramp for VOUT to stay within 1% of nominal.
+
+    source is the ideal ramp ahead of the supply resistor, so it reaches its final value exactly at
+    the end of the ramp. ready can float up with VIN before the bias runs, so the release that
+    counts is the last one."""
+    final = source[-1]
+    if not source[0] < 0.5 * final:
+        raise MeasureError('no VIN ramp in the run')
+    end = t[np.argmax(source >= final * (1 - 1e-6))]
+    below = np.maximum(-0.1 - vout, 0)
+    above = np.maximum(vout - vin - ABOVE_VIN, 0)
+    released = (ready > 0.5 * vin) & (vin > 1.0)
+    if not released[-1]:
+        raise MeasureError('the VIN-ready hold is asserted at the end of the run')
+    k = np.nonzero(~released)[0][-1] + 1
+    later = min(np.searchsorted(t, t[k] + RELEASE_LOOK), len(t) - 1)
+    out = {'peak': float(vout.max()),
+           'outside': float(max(below.max(), above.max())),
+           'release_vin': float(vin[k]),
+           'release_vout': float(vout[k]),
+           'after_release': float(vout[later]),
+           'settled': 1.0}
+    try:
+        out['settle'] = settle_time(t, vout, end, nominal, SETTLE_BAND)
+    except MeasureError:
+        out['settled'] = 0.0
+    return out
+
+
 def bench_defaults(folder):
     """Case 1 and 3 come up in the 1.8 V range; case 2 runs at 2.8 V until VDDL falls at 60 us."""
     runs = [read_output(f'{folder}/defaults_{case}.txt')[:2] for case in (1, 2, 3)]
@@ -492,6 +527,21 @@ def bench_bias_start(folder):
             rise = 1e6 * rise_time(t, np.abs(current), 1e-6, final, 0.9)
             out[f'unit_{unit}_rise_us'] = max(out[f'unit_{unit}_rise_us'], rise)
         out[f'err_{name}_pct'] = error_pct(settled_value(t, v, t[-1] - 2e-6, t[-1], 2e-3), nominal)
+    return out
+
+
+def bench_ramps(folder):
+    """One VIN ramp in each range; a run that does not settle prints settled = 0 and no time."""
+    units = (('peak', 'v', 1), ('outside', 'mv', 1e3), ('release_vin', 'v', 1), ('release_vout', 'v', 1),
+             ('after_release', 'v', 1), ('settled', '', 1), ('settle', 'us', 1e6))
+    out = {}
+    for name, _, nominal in RANGES:
+        t, (vout, vin, source, ready) = read_real(f'{folder}/ramps_{name}.txt', 4)
+        figures = ramp_figures(t, vout, vin, source, ready, nominal)
+        for key, unit, scale in units:
+            if key in figures:
+                label = f'{key}_{name}_{unit}' if unit else f'{key}_{name}'
+                out[label] = scale * figures[key]
     return out
 
 

@@ -6,7 +6,7 @@ netlisted from xschem with junction areas and estimated wire loads, and the whol
 the specification's rows at tt, ss_cold and ff_hot. The outer leaves (bias, level shifter, divider, pass
 device and output capacitor) also have block benches of their own, which hold the figures that the design
 review relies on. Once before the corners are closed, the short benches also run at the crossings of the
-specification's ranges, outside CI.
+specification's ranges, and a longer power-up set runs on VIN ramps of 3 us to 1 ms, both outside CI.
 
 Estimated wire loads
 --------------------
@@ -317,9 +317,10 @@ restored coefficient the divider rows would read about 12% high at -20 C and 14%
 Crossings
 ---------
 
-The specification's ranges allow the corner sets to cross in ways that the three corners never run. They
-are kept in ``benches/crossings.toml``, which includes the sign-off configuration and adds one corner for
-each crossing. It sits outside ``signoff/`` because CI runs every configuration there whole.
+The specification's ranges allow the corner sets to cross in ways that the three corners never run. The
+crossings are kept as corners in ``benches/crossing_corners.toml``, and ``benches/crossings.toml`` adds
+them to the sign-off configuration. Both sit outside ``signoff/`` because CI runs every configuration
+there whole.
 
 .. list-table::
    :header-rows: 1
@@ -386,21 +387,163 @@ each crossing. It sits outside ``signoff/`` because CI runs every configuration 
 benches and the short whole-regulator benches (bias, dc, range_step, glitch, startup, loop, psrr) at each
 crossing, with no mismatch runs, and leaves each log in ``build/crossings/BENCH.C.log``. A row keeps its
 own sweep of VIN, VDDL and temperature, so at each crossing it runs at every end its row names, and the
-crossing's own point is one of those runs. A row with no sweep runs at the crossing's values. The
-target makes every run even after a failure and exits non-zero at the end if any failed. The whole set
-takes about 17 minutes on two cores.
+crossing's own point is one of those runs. A row with no sweep runs at the crossing's values. For that
+reason ff_cold and ff_hot_low_vin, which differ only in the values that the rows sweep, give the same
+figures wherever a row sweeps them. The target makes every run even after a failure and exits non-zero
+at the end if any failed. The whole set takes about 25 minutes on two cores.
 
 Note that in the kit's naming fs is the corner with slow NMOS and fast PMOS devices (its parameters raise
 the nfet_g5v0d10v5 threshold by 45 mV and speed up the pfet_g5v0d10v5), so fs is the hard corner for the
 range latch.
 
-The tables below come from one ``make crossings`` on this revision's netlists, with the wire loads above.
-Each cell gives the lowest and highest value over the runs of that corner.
+Results on the present core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below were made on 2026-12-23 on the present core (load-following tail, two-unit buffer,
+ldo_clamp) with the wire loads above. The block benches and the bias, dc, range_step, glitch and startup
+benches come from ``make crossings SIM_CORES=2``. The loop and psrr benches come from
+``make crossings SIM_CORES=2 CROSSING_BENCHES="loop psrr"``, run after their operating-point start was
+changed as described below. Every binding and project row is met at every crossing except kick_hi_full
+at ff_high_passives. The PSRR rows at 1 MHz are stretch rows and miss at every crossing, as they do at
+the three corners.
+
+.. list-table:: binding and project rows at each crossing (stretch rows apart)
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 12 12
+
+   * - Bench
+     - ss_hot
+     - ff_cold
+     - ff_hot_low_vin
+     - sf_cold
+     - fs_cold
+     - ss_low_passives
+     - ff_high_passives
+   * - pass
+     - met
+     - met
+     - met
+     - met
+     - met
+     - met
+     - met
+   * - divider
+     - met
+     - met
+     - met
+     - met
+     - met
+     - met
+     - met
+   * - latch
+     - met
+     - met
+     - met
+     - met
+     - met
+     - met
+     - met
+   * - deglitch
+     - met
+     - met
+     - met
+     - met
+     - met
+     - met
+     - met
+   * - bias
+     - met
+     - met
+     - met
+     - met
+     - met
+     - met
+     - met
+   * - dc
+     - met
+     - met
+     - met
+     - met
+     - met
+     - met
+     - met
+   * - range_step
+     - met
+     - met
+     - met
+     - met
+     - met
+     - met
+     - met
+   * - glitch
+     - met
+     - met
+     - met
+     - met
+     - met
+     - met
+     - met
+   * - startup
+     - met
+     - met
+     - met
+     - met
+     - met
+     - met
+     - met
+   * - loop
+     - met
+     - met
+     - met
+     - met
+     - met
+     - met
+     - *missed*: kick_hi_full 0.229
+   * - psrr
+     - met
+     - met
+     - met
+     - met
+     - met
+     - met
+     - met
+
+Each cell of the tables that follow gives the lowest and highest value over the runs of that corner.
+
+Operating point of the loop and psrr benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the first run the loop bench reached no real operating point at fs_cold (1.8 V range, 2 mA) and at
+ss_low_passives (2.8 V range, 2 mA), both at -20 C and VIN 3.1 V. Newton failed from the nodesets, gmin
+stepping failed, and source stepping ended in the xhigh_po divider's false state, with VOUT at 3.34 V and
+3.42 V against 3.11 V of VIN (at fs_cold the divider taps sat near 5e9 V). The psrr bench at
+ss_low_passives, -20 C read 0.61 dB at 10 kHz with an operating point that passed its check. op had found
+the real point, but ac works its operating point out again, starting from op's solution, and that second
+one was the false state. The startup bench, which powers up from 0 V, regulates at the same crossings, so
+this is the benches' start and not the circuit.
+
+Both benches now take every analysis's operating point from ngspice's transient op (optran), which starts
+every node at 0 V with the sources at their values and runs for 100 us. The same transient with the
+sources ramped over 20 us let the divider fall into the false state at fs_cold. At -20 C at
+ss_low_passives the PSRR at 10 kHz is now 40.1 dB. At tt, ss_cold and ff_hot the change moved no loop
+or PSRR figure by more than 0.05 degrees or 0.01 dB (pm_lo_light 70.46 degrees against 70.51, from
+``signoff sim signoff/orr_dual_range_ldo.toml loop --corner tt,ss_cold,ff_hot`` and the same for psrr,
+on 2026-12-23).
+
+Kick ratio at ff with high passives
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+kick_hi_full misses at ff_high_passives, -20 C, VIN 3.6 V, with 0.229 against 0.2. The output dips by
+41.8 uV at the end of the 20 ns kick and overshoots by 9.6 uV 50 ns later, which is a ring near 10 MHz.
+The main loop there crosses over at 334 kHz with 95 degrees and 23.8 dB, so the ring is that of a fast
+local loop and not of the main loop. Rz, in series with Cm2, sets its damping. With only Rz's length
+changed from 30 um to 20 um and to 45 um, the same case gives 0.121 and 0.543 (the loop bench's deck for
+that case, run in ngspice on 2026-12-23). The high resistor corner raises Rz, and with ff devices, -20 C
+and the highest VIN this is the least damped case. It is a circuit case and stands in
+``signoff/pending``.
 
 Block benches
 ~~~~~~~~~~~~~
-
-Every block row is met at every crossing.
 
 .. list-table:: pass bench
    :header-rows: 1
@@ -443,7 +586,7 @@ Every block row is met at every crossing.
      - 0.272
      - 0.272
      - 0.268
-     - 0.270
+     - 0.269 to 0.270
      - 0.266
      - 0.272
 
@@ -460,21 +603,21 @@ Every block row is met at every crossing.
      - ss_low_passives
      - ff_high_passives
    * - divider_pole_lo (MHz)
-     - 8.04 to 10.4
-     - 13.3 to 17.3
-     - 13.2 to 17.1
-     - 10.3 to 13.4
-     - 10.3 to 13.3
-     - 13.0 to 16.8
-     - 8.19 to 10.7
+     - 8.49 to 11.0
+     - 14.2 to 18.4
+     - 14.0 to 18.2
+     - 10.9 to 14.1
+     - 10.8 to 14.1
+     - 14.0 to 18.1
+     - 8.59 to 11.2
    * - divider_pole_hi (MHz)
-     - 7.06 to 9.15
-     - 11.8 to 15.3
-     - 11.7 to 15.1
-     - 9.06 to 11.8
-     - 9.04 to 11.7
-     - 11.5 to 14.9
-     - 7.19 to 9.33
+     - 7.41 to 9.61
+     - 12.5 to 16.2
+     - 12.4 to 16.0
+     - 9.51 to 12.3
+     - 9.50 to 12.3
+     - 12.3 to 15.9
+     - 7.50 to 9.73
 
 .. list-table:: latch bench
    :header-rows: 1
@@ -495,7 +638,7 @@ Every block row is met at every crossing.
      - 13.9 to 31.6
      - 8.15 to 21.3
      - 10.3 to 25.9
-     - 11.4 to 26.3
+     - 11.3 to 26.3
    * - latch_ratio_clear
      - 18.2 to 45.5
      - 18.5 to 42.7
@@ -544,22 +687,11 @@ Every block row is met at every crossing.
 
 The lowest latch ratio is 8.15 at fs_cold (VIN 3.6 V, VDDL 1.62 V, -20 C). The shortest deglitch is the
 falling edge at ss with low passives, 1.53 us against the 1.5 us bound, because the low-corner
-res_high_po of the RC is lower still at -20 C. The 1 us pulse is rejected there too.
+res_high_po of the RC is lower still at -20 C. The 1 us pulse is rejected there too. The lowest fb pole
+is 7.41 MHz in the 2.8 V range at ss_hot, -20 C.
 
 Whole regulator
 ~~~~~~~~~~~~~~~
-
-These runs were made on the first-cut core (four buffer units, fixed tail, no ldo_clamp) with the
-outer leaves' wire loads in place. They have not been repeated on the present core.
-The PSRR rows at 1 MHz are stretch rows and miss at every crossing, as they do at the three corners.
-Every other row marked *missed* or *not measured* failed for one cause. In the dc, loop and psrr benches
-at -20 C with fs transistors, or with ss transistors and low passives, ngspice settles the operating
-point in the xhigh_po divider's false solution, with VOUT above its range. In the dc run at fs_cold, VIN
-3.6 V, 2.8 V range, ``tap20`` sits at 5e9 V and ``fb`` at -0.8 V, and the output starts at 3.27 V. In the
-loop run at ss_low_passives, VIN 3.1 V, ``tap20`` sits at 92 V and VOUT at 4.46 V. These benches start
-from a DC point with nodesets. The startup bench, which ramps VIN from 0 V, regulates at the same
-crossings in both ranges. As far as these runs show, the failures are a bench start that needs a guard, not a state of
-the circuit, but the rows stay unmet until the benches reach a real operating point there.
 
 .. list-table:: bias, dc, range_step, glitch and startup benches
    :header-rows: 1
@@ -577,7 +709,7 @@ the circuit, but the rows stay unmet until the benches reach a real operating po
      - 0.764 to 1.03
      - 0.995 to 1.34
      - 0.995 to 1.34
-     - 0.857 to 1.16
+     - 0.857 to 1.15
      - 0.860 to 1.16
      - 1.02 to 1.38
      - 0.743 to 0.999
@@ -590,61 +722,61 @@ the circuit, but the rows stay unmet until the benches reach a real operating po
      - 1.04 to 1.41
      - 0.756 to 1.02
    * - vout_lo_error (%)
-     - 0.53 to 0.74
-     - 0.38 to 0.58
-     - 0.38 to 0.58
-     - 0.46 to 0.69
-     - 0.45 to 0.63
-     - 0.39 to 0.55
-     - 0.53 to 0.76
+     - 0.279 to 0.416
+     - 0.221 to 0.380
+     - 0.221 to 0.380
+     - 0.259 to 0.427
+     - 0.238 to 0.366
+     - 0.227 to 0.368
+     - 0.271 to 0.417
    * - vout_hi_error (%)
-     - 0.14 to 0.19
-     - 0.11 to 0.19
-     - 0.11 to 0.19
-     - 0.13 to 0.22
-     - *missed*: 0.12 to 16.8 (16.8 at -20 C, 3.6 V)
-     - 0.11 to 0.16
-     - 0.14 to 0.22
+     - 0.172 to 0.261
+     - 0.151 to 0.271
+     - 0.151 to 0.271
+     - 0.167 to 0.289
+     - 0.154 to 0.240
+     - 0.156 to 0.259
+     - 0.166 to 0.264
    * - range_settle (us)
-     - 6.09 to 6.48
-     - 3.91 to 4.19
-     - 3.91 to 4.19
-     - 4.93 to 5.22
-     - 5.03 to 5.39
-     - 3.86 to 4.19
-     - 6.23 to 6.59
+     - 5.53 to 5.87
+     - 3.60 to 3.84
+     - 3.60 to 3.84
+     - 4.63 to 4.81
+     - 4.44 to 4.82
+     - 3.41 to 3.66
+     - 5.86 to 6.12
    * - range_peak (V)
-     - 2.798 to 2.799
-     - 2.797 to 2.799
-     - 2.797 to 2.799
-     - 2.797 to 2.799
-     - 2.798 to 2.799
-     - 2.798 to 2.799
-     - 2.797 to 2.799
+     - 2.796 to 2.798
+     - 2.795 to 2.798
+     - 2.795 to 2.798
+     - 2.795 to 2.798
+     - 2.796 to 2.798
+     - 2.795 to 2.798
+     - 2.796 to 2.798
    * - range_glitch (V)
-     - 1.800
-     - 1.798 to 1.800
-     - 1.800
-     - 1.798 to 1.800
-     - 1.799 to 1.800
-     - 1.800
-     - 1.799
+     - 1.798 to 1.799
+     - 1.797 to 1.799
+     - 1.798 to 1.799
+     - 1.797 to 1.799
+     - 1.798 to 1.799
+     - 1.798 to 1.799
+     - 1.798 to 1.799
    * - startup_lo (%)
-     - 0.020 to 0.024
-     - 0.028 to 0.085
-     - 0.021 to 0.024
-     - 0.028 to 0.089
-     - 0.026 to 0.047
-     - 0.001 to 0.018
-     - 0.029 to 0.074
+     - 0.0498 to 0.0953
+     - 0.0623 to 0.162
+     - 0.0585 to 0.128
+     - 0.0592 to 0.158
+     - 0.0543 to 0.112
+     - 0.0603 to 0.111
+     - 0.0513 to 0.120
    * - startup_hi (%)
-     - 0.047 to 0.051
-     - 0.055 to 0.112
-     - 0.048 to 0.051
-     - 0.054 to 0.116
-     - 0.052 to 0.074
-     - 0.026 to 0.045
-     - 0.056 to 0.101
+     - 0.0726 to 0.116
+     - 0.0849 to 0.179
+     - 0.0807 to 0.145
+     - 0.0822 to 0.175
+     - 0.0771 to 0.133
+     - 0.0834 to 0.132
+     - 0.0737 to 0.138
 
 .. list-table:: loop and psrr benches
    :header-rows: 1
@@ -659,128 +791,292 @@ the circuit, but the rows stay unmet until the benches reach a real operating po
      - ss_low_passives
      - ff_high_passives
    * - pm_lo_light (deg)
-     - 58.6 to 63.0
-     - 55.7 to 60.3
-     - 55.7 to 60.3
-     - 57.2 to 62.0
-     - *not measured* at -20 C; 57.3 to 57.5 at 85 C
-     - *not measured* at -20 C, 3.1 V; 55.1 to 59.4
-     - 59.3 to 63.5
+     - 73.0 to 76.2
+     - 70.5 to 74.1
+     - 70.5 to 74.1
+     - 72.0 to 75.7
+     - 71.7 to 74.9
+     - 70.4 to 74.1
+     - 73.0 to 76.1
    * - pm_lo_full (deg)
-     - 85.5 to 86.1
-     - 85.0 to 85.7
-     - 85.0 to 85.7
-     - 85.2 to 86.0
-     - *not measured* at -20 C; 85.3 to 85.4 at 85 C
-     - *not measured* at -20 C, 3.1 V; 84.6 to 85.3
-     - 85.9 to 86.5
+     - 87.6 to 88.1
+     - 87.1 to 87.6
+     - 87.1 to 87.6
+     - 87.4 to 87.8
+     - 87.4 to 87.9
+     - 86.7 to 87.2
+     - 88.0 to 88.5
    * - pm_hi_light (deg)
-     - 81.5 to 84.1
-     - 79.5 to 82.2
-     - 79.5 to 82.2
-     - 80.7 to 83.3
-     - *not measured* at -20 C; 80.5 to 80.6 at 85 C
-     - *not measured* at -20 C, 3.1 V; 79.1 to 81.8
-     - 81.8 to 84.5
+     - 81.3 to 83.7
+     - 79.0 to 81.9
+     - 79.0 to 81.9
+     - 80.4 to 83.1
+     - 80.1 to 82.7
+     - 79.1 to 81.9
+     - 81.2 to 83.7
    * - pm_hi_full (deg)
-     - 90.0 to 93.4
-     - 89.7 to 92.8
-     - 89.7 to 92.8
-     - 89.9 to 93.1
-     - *not measured* at -20 C; 89.9 to 92.8 at 85 C
-     - *not measured* at -20 C, 3.1 V; 89.4 to 92.5
-     - 90.4 to 93.7
+     - 90.6 to 94.6
+     - 89.8 to 93.5
+     - 89.8 to 93.5
+     - 90.2 to 94.0
+     - 90.3 to 94.2
+     - 89.2 to 92.9
+     - 91.3 to 95.1
    * - gm_lo_light (dB)
-     - 46.5 to 47.6
-     - 38.1 to 42.2
-     - 38.1 to 42.2
-     - 42.7 to 45.8
-     - *not measured* at -20 C; 43.5 to 43.9 at 85 C
-     - *not measured* at -20 C, 3.1 V; 34.8 to 38.6
-     - 48.2 to 48.5
+     - 47.8 to 49.1
+     - 47.2 to 48.2
+     - 47.2 to 48.2
+     - 47.8 to 48.8
+     - 47.2 to 48.5
+     - 47.4 to 48.3
+     - 47.0 to 48.3
    * - gm_lo_full (dB)
-     - 35.3 to 35.4
-     - 32.0 to 33.2
-     - 32.0 to 33.2
-     - 33.8 to 34.6
-     - *not measured* at -20 C; 33.8 to 33.9 at 85 C
-     - *not measured* at -20 C, 3.1 V; 30.7 to 32.5
-     - 34.6 to 35.0
+     - 28.3 to 29.4
+     - 27.5 to 28.9
+     - 27.5 to 28.9
+     - 28.0 to 29.3
+     - 27.5 to 28.7
+     - 28.8 to 30.0
+     - 27.0 to 28.1
    * - gm_hi_light (dB)
-     - 23.7 to 24.3
-     - 21.9 to 22.7
-     - 21.9 to 22.7
-     - 22.8 to 23.8
-     - *not measured* at -20 C; 22.8 at 85 C
-     - *not measured* at -20 C, 3.1 V; 21.7 to 22.3
-     - 24.2 to 24.9
+     - 34.9 to 35.5
+     - 33.7 to 33.8
+     - 33.7 to 33.8
+     - 35.0 to 35.4
+     - 33.9 to 34.4
+     - 32.0 to 32.4
+     - 35.4 to 36.2
    * - gm_hi_full (dB)
-     - 25.8 to 31.8
-     - 23.0 to 29.4
-     - 23.0 to 29.4
-     - 24.7 to 31.0
-     - *not measured* at -20 C; 24.5 to 30.5 at 85 C
-     - *not measured* at -20 C, 3.1 V; 22.5 to 29.9
-     - 26.3 to 31.5
+     - 24.8 to 30.9
+     - 24.3 to 30.2
+     - 24.3 to 30.2
+     - 24.6 to 30.8
+     - 24.3 to 30.3
+     - 24.9 to 31.2
+     - 23.8 to 29.6
    * - kick_lo_light
-     - 0.218 to 0.250
-     - 0.242 to 0.275
-     - 0.242 to 0.275
-     - 0.227 to 0.261
-     - *not measured* at -20 C; 0.258 to 0.261 at 85 C
-     - *not measured* at -20 C, 3.1 V; 0.250 to 0.281
-     - 0.212 to 0.243
+     - 0.134 to 0.158
+     - 0.152 to 0.179
+     - 0.152 to 0.179
+     - 0.139 to 0.167
+     - 0.145 to 0.169
+     - 0.156 to 0.183
+     - 0.131 to 0.154
    * - kick_lo_full
-     - 0.048 to 0.057
-     - 0.056 to 0.066
-     - 0.056 to 0.066
-     - 0.051 to 0.061
-     - *not measured* at -20 C; 0.060 at 85 C
-     - *not measured* at -20 C, 3.1 V; 0.062 to 0.073
-     - 0.044 to 0.052
+     - 0.0417 to 0.0475
+     - 0.0518 to 0.0574
+     - 0.0518 to 0.0574
+     - 0.0458 to 0.0515
+     - 0.0458 to 0.0514
+     - 0.0569 to 0.0625
+     - 0.0416 to 0.0776
    * - kick_hi_light
-     - 0.231 to 0.243
-     - 0.242 to 0.260
-     - 0.242 to 0.260
-     - 0.233 to 0.253
-     - *not measured* at -20 C; 0.249 at 85 C
-     - *not measured* at -20 C, 3.1 V; 0.245 to 0.258
-     - 0.227 to 0.242
+     - 0.160 to 0.175
+     - 0.167 to 0.186
+     - 0.167 to 0.186
+     - 0.159 to 0.177
+     - 0.167 to 0.182
+     - 0.171 to 0.188
+     - 0.155 to 0.172
    * - kick_hi_full
-     - 0.069 to 0.230
-     - 0.094 to 0.282
-     - 0.094 to 0.282
-     - 0.079 to 0.242
-     - *not measured* at -20 C; 0.079 to 0.214 at 85 C
-     - *not measured* at -20 C, 3.1 V; 0.089 to 0.272
-     - 0.072 to 0.258
+     - 0.0657 to 0.156
+     - 0.0832 to 0.156
+     - 0.0832 to 0.156
+     - 0.0714 to 0.142
+     - 0.0743 to 0.151
+     - 0.0816 to 0.139
+     - *missed*: 0.0646 to 0.229
    * - psrr_10k (dB)
-     - 31.1 to 32.6
-     - 34.5 to 36.1
-     - 34.5 to 36.1
-     - 32.5 to 34.0
-     - 33.0 to 34.4
-     - 34.3 to 36.0
-     - 31.3 to 32.6
+     - 35.0 to 36.8
+     - 38.2 to 40.1
+     - 38.2 to 40.1
+     - 36.4 to 38.2
+     - 36.8 to 38.6
+     - 37.9 to 40.1
+     - 35.4 to 36.8
    * - psrr_1m_lo (dB, stretch)
-     - *missed*: 0.03
-     - *missed*: -0.98
-     - *missed*: -1.11
-     - *missed*: -0.60
-     - *not measured*
-     - *missed*: -1.08
-     - *missed*: 0.12
+     - *missed*: 6.14
+     - *missed*: 5.95
+     - *missed*: 5.52
+     - *missed*: 6.02
+     - *missed*: 6.11
+     - *missed*: 5.74
+     - *missed*: 6.45
    * - psrr_1m_hi (dB, stretch)
-     - *missed*: 1.24
-     - *missed*: 5.57
-     - *missed*: 1.93
-     - *missed*: 4.83
-     - *not measured*
-     - *missed*: 2.98
-     - *missed*: 3.55
+     - *missed*: 2.45
+     - *missed*: 7.80
+     - *missed*: 3.04
+     - *missed*: 7.11
+     - *missed*: 7.19
+     - *missed*: 4.31
+     - *missed*: 6.21
 
-At fs_cold the loop bench reached no operating point at -20 C at either VIN, and at ss_low_passives at
--20 C, VIN 3.1 V. The psrr_1m rows run once at the corner's own temperature, which is -20 C for fs_cold.
-Where a row was met, the worst margin against the specification is the kick ratio in the 2.8 V range at
-full load at ff_cold (0.282 against 0.3) and at ss_low_passives in the 1.8 V range at light load (0.281),
-and the PSRR at 10 kHz at ss_hot (31.1 dB against 30 dB).
+The psrr_1m rows run once at the corner's own temperature and VIN. Where a row was met, the smallest
+margins are the kick ratios at ss_low_passives (0.188 in the 2.8 V range and 0.183 in the 1.8 V range,
+both at light load, against 0.2) and the PSRR at 10 kHz at ss_hot (35.0 dB against 30 dB).
+
+Power-up on VIN ramps
+---------------------
+
+In CI the powerup rows ramp VIN in 10 and 100 us at 0.05 mA. ``make ramps`` widens this, outside CI, to
+ramps of 3 us, 30 us, 300 us and 1 ms from 0 V to the corner's VIN, in both ranges, with the sink of
+``benches/load.inc`` set to 0.05 and 2 mA, each at -20 and 85 C. It runs ``signoff sim benches/ramps.toml
+ramps --corner C`` at tt, ss_cold, ff_hot and the seven crossings, and leaves each log in
+``build/ramps/C.log``. ``benches/ramps.toml`` includes the sign-off configuration and the crossing
+corners and adds the bench and its rows. Each run starts from 0 V with uic, because an operating point at
+VIN = 0 can settle in a false state of the xhigh_po strings with VOUT above VIN, and it goes on for 60 us
+after the ramp ends. The whole set takes about 50 minutes on three cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 50 20
+
+   * - Figure (lo and hi for each range)
+     - Meaning
+     - Limit
+   * - ``peak_lo_v``, ``peak_hi_v``
+     - highest VOUT of the run
+     - 1.98 V, 3.0 V
+   * - ``settled_lo``, ``settled_hi``
+     - 1 if VOUT ends the run within 1% of nominal, else 0
+     - at least 1
+   * - ``settle_lo_us``, ``settle_hi_us``
+     - time from the end of the VIN ramp until VOUT stays within 1% of nominal
+     - 20 us
+   * - ``outside_lo_mv``, ``outside_hi_mv``
+     - farthest that VOUT goes below -0.1 V or more than 1 mV above VIN
+     - 0
+   * - ``release_vin_*_v``, ``release_vout_*_v``, ``after_release_*_v``
+     - VIN and VOUT when the VIN-ready hold lets go for the last time, and VOUT 10 us later
+     - printed
+
+The peak limits are those of the powerup rows, and the settling bound is the specification's 20 us for a
+range change, counted here from the end of the ramp. The hold is read on ``ready``. Before the bias runs,
+``ready`` can float up with VIN, so the release that counts is the last one.
+
+The results below come from ``make ramps SIM_CORES=3`` on 2026-12-23 on the present core. All 160 runs
+are met: every output settles within 1% of nominal and never leaves the range from -0.1 V to VIN. As at
+the crossings, corners that differ only in the temperature and VIN that the rows sweep give the same
+figures (ss_hot with ss_cold, ff_cold with ff_hot).
+
+.. list-table:: worst of the 16 runs at each corner (4 ramps, 2 loads, -20 and 85 C)
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - Peak, 1.8 V range
+     - Peak, 2.8 V range
+     - Settling, 1.8 V range
+     - Settling, 2.8 V range
+   * - tt
+     - 1.829 V (30 us, 0.05 mA, 85 C)
+     - 2.824 V (300 us, 2 mA, 85 C)
+     - 3.90 us (3 us, 0.05 mA, -20 C)
+     - 4.61 us (3 us, 0.05 mA, -20 C)
+   * - ss_cold
+     - 1.805 V (300 us, 0.05 mA, -20 C)
+     - 2.825 V (300 us, 2 mA, 85 C)
+     - 5.33 us (3 us, 0.05 mA, -20 C)
+     - 6.03 us (3 us, 0.05 mA, -20 C)
+   * - ff_hot
+     - 1.843 V (30 us, 0.05 mA, 85 C)
+     - 2.828 V (30 us, 0.05 mA, 85 C)
+     - 2.45 us (3 us, 0.05 mA, -20 C)
+     - 3.17 us (3 us, 0.05 mA, -20 C)
+   * - ss_hot
+     - 1.805 V (300 us, 0.05 mA, -20 C)
+     - 2.825 V (300 us, 2 mA, 85 C)
+     - 5.33 us (3 us, 0.05 mA, -20 C)
+     - 6.03 us (3 us, 0.05 mA, -20 C)
+   * - ff_cold
+     - 1.843 V (30 us, 0.05 mA, 85 C)
+     - 2.828 V (30 us, 0.05 mA, 85 C)
+     - 2.45 us (3 us, 0.05 mA, -20 C)
+     - 3.17 us (3 us, 0.05 mA, -20 C)
+   * - ff_hot_low_vin
+     - 1.803 V (300 us, 0.05 mA, 85 C)
+     - 2.824 V (300 us, 2 mA, 85 C)
+     - 3.24 us (3 us, 0.05 mA, -20 C)
+     - 3.61 us (3 us, 0.05 mA, -20 C)
+   * - sf_cold
+     - 1.854 V (30 us, 0.05 mA, 85 C)
+     - 2.835 V (30 us, 0.05 mA, 85 C)
+     - 3.42 us (3 us, 0.05 mA, -20 C)
+     - 4.43 us (3 us, 0.05 mA, -20 C)
+   * - fs_cold
+     - 1.852 V (30 us, 0.05 mA, 85 C)
+     - 2.835 V (30 us, 0.05 mA, 85 C)
+     - 2.52 us (3 us, 0.05 mA, -20 C)
+     - 3.59 us (3 us, 0.05 mA, -20 C)
+   * - ss_low_passives
+     - 1.935 V (3 us, 0.05 mA, -20 C)
+     - 2.950 V (3 us, 0.05 mA, -20 C)
+     - 3.22 us (3 us, 0.05 mA, -20 C)
+     - 4.05 us (3 us, 0.05 mA, -20 C)
+   * - ff_high_passives
+     - 1.858 V (30 us, 0.05 mA, 85 C)
+     - 2.833 V (30 us, 0.05 mA, 85 C)
+     - 4.18 us (3 us, 0.05 mA, -20 C)
+     - 5.42 us (3 us, 0.05 mA, -20 C)
+
+The highest peaks come from the 3 us ramp at ss_low_passives, -20 C, 0.05 mA: 1.935 V and 2.950 V, 45 and
+50 mV under the limits. On the 3 us ramps VIN outruns the VIN-ready comparator, and the hold lets go at
+2.99 to 3.04 V, with VOUT already up to 0.22 V. The settling times are longest on the 3 us ramps, at most
+6.03 us (ss, -20 C, 0.05 mA, 2.8 V range), and at most 3.50 us on the 30 us ramps. On the 300 us and 1 ms
+ramps the output is within 1% of nominal before VIN stops rising.
+
+On ramps of 300 us and 1 ms the hold lets go at VIN 2.855 to 2.864 V, with VOUT still below 1 mV. In the
+2.8 V range that leaves the loop about 60 mV of headroom, which is less than the pass device needs at
+2 mA, so the output comes up in a few microseconds and then follows VIN in dropout. When VIN reaches 2.91
+to 2.97 V the loop takes over with a small overshoot and the output settles back toward 2.8 V. The peak
+is at most 2.823 V, which is within 1% of 2.8 V, so releasing the 2.8 V range that close to its output
+costs nothing but the time in dropout.
+
+.. list-table:: 2.8 V range, 1 ms ramp, 2 mA, at -20 C and 85 C
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Corner
+     - VIN at release
+     - VOUT 10 us after release
+     - Peak
+   * - tt
+     - 2.856 V, 2.858 V
+     - 2.786 V, 2.758 V
+     - 2.815 V, 2.819 V
+   * - ss_cold
+     - 2.856 V, 2.857 V
+     - 2.778 V, 2.747 V
+     - 2.817 V, 2.821 V
+   * - ff_hot
+     - 2.856 V, 2.858 V
+     - 2.795 V, 2.768 V
+     - 2.813 V, 2.818 V
+   * - ss_hot
+     - 2.856 V, 2.857 V
+     - 2.778 V, 2.747 V
+     - 2.817 V, 2.821 V
+   * - ff_cold
+     - 2.856 V, 2.858 V
+     - 2.795 V, 2.768 V
+     - 2.813 V, 2.818 V
+   * - ff_hot_low_vin
+     - 2.856 V, 2.858 V
+     - 2.790 V, 2.763 V
+     - 2.814 V, 2.816 V
+   * - sf_cold
+     - 2.856 V, 2.858 V
+     - 2.784 V, 2.754 V
+     - 2.817 V, 2.822 V
+   * - fs_cold
+     - 2.856 V, 2.858 V
+     - 2.793 V, 2.767 V
+     - 2.813 V, 2.820 V
+   * - ss_low_passives
+     - 2.855 V, 2.856 V
+     - 2.778 V, 2.745 V
+     - 2.817 V, 2.815 V
+   * - ff_high_passives
+     - 2.857 V, 2.859 V
+     - 2.791 V, 2.769 V
+     - 2.812 V, 2.823 V

@@ -647,3 +647,102 @@ def test_margins_of_a_loop_with_a_slow_right_half_plane_pole():
     assert fc == pytest.approx(0.786e6, rel=0.02)
     with pytest.raises(measure.MeasureError, match='wrong sign'):
         measure.margins(f, -loop)
+
+
+# power-up on VIN ramps
+
+def ramp_run(nominal, ramp=30e-6, trip=2.85, before=0.0, shape=None, tail=60e-6):
+    """VIN ramps to 3.3 V through a 10 mV drop and the hold lets go at the trip. VOUT follows
+    shape (of the time since the end of the ramp) once released, and before or VIN while held."""
+    t = np.linspace(0, ramp + tail, 20001)
+    source = 3.3 * np.clip(t / ramp, 0, 1)
+    vin = np.maximum(source - 0.01, 0)
+    ready = np.where(vin >= trip, vin, 0.0)
+    vout = np.where(vin >= trip, nominal if shape is None else shape(t - ramp), np.minimum(before, vin))
+    return t, vout, vin, source, ready
+
+
+def test_ramp_figures_known_answers():
+    tau = 4e-6
+    for sign in (1, -1):
+        t, vout, vin, source, ready = ramp_run(
+            1.8, before=0.3, shape=lambda x: 1.8 * (1 + sign * 0.05 * np.exp(-np.maximum(x, 0) / tau)))
+        out = measure.ramp_figures(t, vout, vin, source, ready, 1.8)
+        # 5% decays to 1% after tau ln 5
+        assert out['settle'] == pytest.approx(tau * math.log(5), rel=0.01)
+        assert out['settled'] == 1
+        assert out['peak'] == pytest.approx(1.89 if sign > 0 else 1.8, rel=1e-3)
+        assert out['release_vin'] == pytest.approx(2.85, abs=0.01)
+        assert out['release_vout'] == pytest.approx(1.8 * (1 + sign * 0.05), rel=1e-3)
+        # released when the source passes 2.86 V, 26 us into the 30 us ramp
+        after = 1.8 * (1 + sign * 0.05 * math.exp(-(2.86 / 3.3 * 30e-6 + 10e-6 - 30e-6) / tau))
+        assert out['after_release'] == pytest.approx(after, rel=1e-3)
+        assert out['outside'] == 0
+
+
+def test_ramp_figures_take_the_last_release():
+    t, vout, vin, source, ready = ramp_run(1.8, before=0.2)
+    ready[(vin > 2.87) & (vin < 2.9)] = 0
+    vout[(vin > 2.85) & (vin < 2.9)] = 0.2
+    out = measure.ramp_figures(t, vout, vin, source, ready, 1.8)
+    assert out['release_vin'] == pytest.approx(2.9, abs=0.01)
+    assert out['release_vout'] == pytest.approx(1.8)
+
+
+def test_ramp_figures_take_the_farther_excursion_in_either_order():
+    t, vout, vin, source, ready = ramp_run(1.8)
+    for below, above in ((0.05, 0.02), (0.02, 0.05)):
+        for first, second in ((t < 5e-6, (t > 40e-6) & (t < 41e-6)), ((t > 40e-6) & (t < 41e-6), t < 5e-6)):
+            v = vout.copy()
+            v[first] = -0.1 - below
+            v[second] = vin[second] + 1e-3 + above
+            out = measure.ramp_figures(t, v, vin, source, ready, 1.8)
+            assert out['outside'] == pytest.approx(0.05)
+
+
+def test_ramp_figures_of_an_output_that_stays_off_nominal():
+    t, vout, vin, source, ready = ramp_run(1.8, shape=lambda x: np.full_like(x, 1.8 * 0.98))
+    out = measure.ramp_figures(t, vout, vin, source, ready, 1.8)
+    assert out['settled'] == 0 and 'settle' not in out
+
+
+def test_ramp_figures_fail_without_a_ramp_or_a_release():
+    t, vout, vin, source, ready = ramp_run(1.8)
+    with pytest.raises(measure.MeasureError, match='hold'):
+        measure.ramp_figures(t, vout, vin, source, np.zeros_like(ready), 1.8)
+    with pytest.raises(measure.MeasureError, match='ramp'):
+        measure.ramp_figures(t, vout, vin, np.full_like(source, 3.3), ready, 1.8)
+
+
+def ramp_files(folder, lo_shape, hi_shape):
+    for name, nominal, shape in (('lo', 1.8, lo_shape), ('hi', 2.8, hi_shape)):
+        t, vout, vin, source, ready = ramp_run(nominal, shape=shape)
+        write(folder / f'ramps_{name}.txt', (t, vout, t, vin, t, source, t, ready))
+
+
+def test_ramps_bench_names_and_scales_its_figures(tmp_path):
+    ramp_files(tmp_path, lambda x: 1.8 * (1 - 0.05 * np.exp(-np.maximum(x, 0) / 2e-6)),
+               lambda x: np.where(x < 30e-6, 2.9, 2.8))
+    out = measure.bench_ramps(tmp_path)
+    assert out['settle_lo_us'] == pytest.approx(2 * math.log(5), rel=0.01)
+    assert out['settle_hi_us'] == pytest.approx(30, rel=0.01)
+    assert out['peak_hi_v'] == pytest.approx(2.9)
+    assert out['release_vout_hi_v'] == pytest.approx(2.9)
+    assert out['outside_lo_mv'] == 0 and out['settled_hi'] == 1
+    t, (vout, vin, source, ready) = measure.read_real(tmp_path / 'ramps_lo.txt', 4)
+    vout[(t > 1e-6) & (t < 2e-6)] = -0.15
+    write(tmp_path / 'ramps_lo.txt', (t, vout, t, vin, t, source, t, ready))
+    assert measure.bench_ramps(tmp_path)['outside_lo_mv'] == pytest.approx(50)
+
+
+def test_ramps_bench_fails_on_a_missing_or_garbled_file(tmp_path):
+    with pytest.raises(measure.MeasureError, match='missing'):
+        measure.bench_ramps(tmp_path)
+    ramp_files(tmp_path, None, None)
+    t, (vout, vin, source, ready) = measure.read_real(tmp_path / 'ramps_hi.txt', 4)
+    write(tmp_path / 'ramps_hi.txt', (t, vout, t, vin, t, source))
+    with pytest.raises(measure.MeasureError, match='columns'):
+        measure.bench_ramps(tmp_path)
+    write(tmp_path / 'ramps_hi.txt', (t, vout, t, vin, t, source, t + 1e-9, ready))
+    with pytest.raises(measure.MeasureError, match='scale'):
+        measure.bench_ramps(tmp_path)

@@ -121,9 +121,10 @@ make test    # unit tests of the measurements, then signoff run on every corner
 
 `make corners` runs the specification rows at every corner and `make mc` the 40-run fixed-seed mismatch
 set of the yield row. `make crossings` runs the block benches and the short whole-regulator benches at
-the crossings of the specification's ranges, outside CI (about 17 minutes on 2 cores), and
-`doc/verification.rst` records what they gave. `make netlists` only netlists the xschem leaves into
-`build/netlist/`.
+the crossings of the specification's ranges, outside CI (about 25 minutes on 2 cores). `make ramps` powers
+the regulator up on VIN ramps of 3 us to 1 ms in both ranges at 0.05 and 2 mA, at the three corners and
+the crossings, also outside CI (about 50 minutes on 3 cores). `doc/verification.rst` records what both
+gave. `make netlists` only netlists the xschem leaves into `build/netlist/`.
 
 The project needs the SKY130 kit (sky130A under PDK_ROOT) and these tools: xschem, ngspice, Python 3 with
 NumPy and pytest, GNU make, and `signoff`, the sign-off command. `.ci/run` installs the Python packages
@@ -148,7 +149,7 @@ SIGNOFF OPEN: what is not met or not built stands in `signoff/pending`, which `m
 |---|---|
 | `xschem/` | leaf cells, one block a file |
 | `netlist/` | `ldo_core.spice` (amplifier, second stage, compensation and output window) and the whole IP |
-| `benches/` | ngspice decks, one per group of rows, `measure.py`, which turns their output into figures, block benches in `blocks/` and the crossings configuration |
+| `benches/` | ngspice decks, one per group of rows, `measure.py`, which turns their output into figures, block benches in `blocks/` and the crossings and ramps configurations |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests of the measurements and the planted faults |
 | `doc/` | design review, design notes and verification records |
