@@ -123,9 +123,11 @@ make extract   # DRC, LVS and extraction of the core, its own row, then the regu
 
 `make corners` runs the specification rows at every corner and `make mc` the 40-run fixed-seed mismatch
 sets. `make crossings` runs the block benches and the short whole-regulator benches at the crossings of
-the specification's ranges, outside CI, and `doc/verification.rst` records what they gave.
-`make netlists` only netlists the xschem leaves into `build/netlist/`. `make doc/ldo_core_layout.png`
-redraws the committed picture of the layout with KLayout's Python module ($PYTHON_EXE).
+the specification's ranges, outside CI (about 25 minutes on 2 cores). `make ramps` powers the regulator up
+on VIN ramps of 3 us to 1 ms in both ranges at 0.05 and 2 mA, at the three corners and the crossings, also
+outside CI (about 50 minutes on 3 cores). `doc/verification.rst` records what both gave. `make netlists`
+only netlists the xschem leaves into `build/netlist/`. `make doc/ldo_core_layout.png` redraws the
+committed picture of the layout with KLayout's Python module ($PYTHON_EXE).
 
 The project needs the SKY130 kit (sky130A under PDK_ROOT) and these tools: xschem, ngspice, Magic, Python 3
 with NumPy and pytest, GNU make, and `signoff`, the sign-off command. `.ci/run` installs the Python packages
@@ -151,7 +153,7 @@ SIGNOFF OPEN: what is not met or not built stands in `signoff/pending`, which `m
 | `xschem/` | leaf cells, one block a file |
 | `netlist/` | `ldo_core.spice` (amplifier, second stage, compensation and output window) and the whole IP |
 | `layout/` | `ldo_core.tcl`, the Magic script that draws the core, and `plot.py`, which renders doc/ldo_core_layout.png |
-| `benches/` | ngspice decks, one per group of rows, `measure.py`, which turns their output into figures, block benches in `blocks/` and the crossings configuration |
+| `benches/` | ngspice decks, one per group of rows, `measure.py`, which turns their output into figures, block benches in `blocks/` and the crossings and ramps configurations |
 | `signoff/` | the sign-off configurations (the regulator, and the drawn core alone), the locked limits and the pending list |
 | `tests/` | unit tests of the measurements and the planted faults |
 | `doc/` | design review, design notes, verification records and the picture of the core's layout |
