@@ -10,6 +10,10 @@ CROSSING_CORNERS := ss_hot ff_cold ff_hot_low_vin sf_cold fs_cold ss_low_passive
 CROSSING_BENCHES := pass divider latch deglitch bias dc range_step glitch startup loop psrr
 SIM_CORES ?= 2
 
+MC := benches/mc.toml
+MC_RUNS := yield:ss_cold yield_lo:ss_cold no_vddl:ss_cold,fs_cold,ss_low_passives fast_step:ss_cold \
+	loop:ff_hot,ss_cold
+
 .PHONY: netlists typ corners mc crossings unit test pending
 
 netlists: $(NETLISTS)
@@ -27,8 +31,19 @@ typ: netlists
 corners: netlists
 	signoff run $(CONFIG) --only spec
 
+# Each bench runs at the corners of its rows in benches/mc.toml. They are named again here to keep the
+# bench's other rows off the corners that file adds. Every run is made even after a failure, and the
+# target fails at the end if any did.
 mc: netlists
-	signoff sim $(CONFIG) yield --corner ss_cold
+	@mkdir -p build/mc; failed=""; \
+	for run in $(MC_RUNS); do \
+		bench=$${run%%:*}; corners=$${run#*:}; log=build/mc/$$bench.log; \
+		echo "mc $$bench $$corners"; \
+		signoff sim $(MC) $$bench --corner $$corners -j $(SIM_CORES) --out build/mc/$$bench > $$log 2>&1 \
+			|| failed="$$failed $$bench"; \
+		grep '^row ' $$log || echo "no row printed, see $$log"; \
+	done; \
+	test -z "$$failed" || { echo "failed:$$failed"; exit 1; }
 
 # Rows keep their own sweeps of temperature, VIN and VDDL, so each crossing point is among the runs of its
 # corner. Every run is made even after a failure, and the target fails at the end if any did.

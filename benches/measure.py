@@ -287,10 +287,19 @@ def bench_dc(folder):
     return out
 
 
+def final_error(path, nominal):
+    """Error of the settled output over the last 2 us of a run that regulates there."""
+    t, v, _ = read_output(path)
+    check_regulated(t, v, t[-1] - 2e-6, t[-1], nominal)
+    return error_pct(settled_value(t, v, t[-1] - 2e-6, t[-1], 1e-3), nominal)
+
+
 def bench_yield(folder):
-    t, v, _ = read_output(f'{folder}/yield.txt')
-    check_regulated(t, v, t[-1] - 2e-6, t[-1], 2.8)
-    return {'err_hi_pct': error_pct(settled_value(t, v, t[-1] - 2e-6, t[-1], 1e-3), 2.8)}
+    return {'err_hi_pct': final_error(f'{folder}/yield.txt', 2.8)}
+
+
+def bench_yield_lo(folder):
+    return {'err_lo_pct': final_error(f'{folder}/yield_lo.txt', 1.8)}
 
 
 def bench_load_step(folder):
@@ -305,7 +314,10 @@ def bench_load_step(folder):
 
 
 def bench_fast_step(folder):
-    """Load up at 20 us and down at 60 us, 1 us edges: extremes, and the time to stay within 1%."""
+    """Load up at 20 us and down at 60 us, 1 us edges: extremes, and the time to stay within 1%.
+
+    A settling time that can't be had is left out and noted, so that the extremes of the run still
+    count. With mismatch the static error alone can exceed 1%."""
     out = {}
     for name, _, nominal in RANGES:
         t, v, _ = read_output(f'{folder}/fast_step_{name}.txt')
@@ -314,7 +326,10 @@ def bench_fast_step(folder):
             part = window(t, v, edge, stop)
             out[f'min_{name}_{step}_v'] = float(part.min())
             out[f'max_{name}_{step}_v'] = float(part.max())
-            out[f'settle_{name}_{step}_us'] = 1e6 * settle_time(t, v, edge, nominal, 0.01, stop)
+            try:
+                out[f'settle_{name}_{step}_us'] = 1e6 * settle_time(t, v, edge, nominal, 0.01, stop)
+            except MeasureError as err:
+                print(f'{name} {step}: {err}')
     return out
 
 
@@ -462,6 +477,15 @@ def bench_defaults(folder):
     return {'vddl0_peak_v': float(runs[0][1].max()),
             'vddl_fall_end_v': settled_value(t2, v2, t2[-1] - 5e-6, t2[-1], 5e-3),
             'open_peak_v': float(runs[2][1].max())}
+
+
+def bench_no_vddl(folder):
+    """VIN up in 10 us with VDDL and RANGE at 0: the output must come up in the 1.8 V range."""
+    t, v, (range_h,) = read_output(f'{folder}/no_vddl.txt', 1)
+    check_regulated(t, v, t[-1] - 5e-6, t[-1], 1.8)
+    return {'peak_v': float(v.max()),
+            'err_pct': error_pct(settled_value(t, v, t[-1] - 5e-6, t[-1], 2e-3), 1.8),
+            'range_h_peak_v': float(range_h.max())}
 
 
 def bench_glitch(folder):

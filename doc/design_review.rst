@@ -237,9 +237,11 @@ reported the two findings below.
      - serious
      - The fixed tail is now W=4 (about 2 uA). The lowest output is 1.633 V at ss_cold, 85 C, and the
        kick in the 2.8 V range at 0.05 mA rises to 0.186 against 0.2. W=5 gave 1.642 V but lifted the
-       10 us power-up in the 2.8 V range to 3.03 V. The step has 13 mV of margin at the nominal corner
-       and its mismatch set is not built yet (mc on the pending list).
-     - fast_step_lo_up_min at every corner and both temperature ends.
+       10 us power-up in the 2.8 V range to 3.03 V. The step has 13 mV of margin at the nominal corner,
+       and over 40 mismatch seeds at ss_cold it still dips to 1.599 V (seed 31, -20 C), which stays on
+       the pending list.
+     - fast_step_lo_up_min at every corner and both temperature ends; mc_fast_step_lo_up_min over 40
+       seeds (make mc) and fast_step_lo_up_mismatch over 5 in CI.
    * - R25
      - PSRR at 10 kHz at 2 mA in the 2.8 V range falls to 27.6 dB at ss, 85 C and 29.5 dB at tt, 85 C
        when VIN is 3.1 V, with 0.3 V across the pass device.

@@ -314,6 +314,228 @@ and the lowest latch ratio at VIN 3.6 V, VDDL 1.62 V, -20 C. The fb pole in the 
 40 mismatch runs draw the same seeds at every corner, so the sigma is the same at all three. Without the
 restored coefficient the divider rows would read about 12% high at -20 C and 14% low at 85 C.
 
+Mismatch sets
+-------------
+
+The specification holds one row over mismatch, the low-voltage yield in the 2.8 V range, and CI runs
+its 40 fixed-seed runs at ss_cold. ``make mc`` runs that set and four more on the whole regulator,
+where matching sets the margin. Their rows are kept in ``benches/mc.toml``, which includes the
+sign-off configuration and adds the fs_cold and ss_low_passives corners of the crossings. It sits
+outside ``signoff/`` for the same reason as the crossings configuration. Sample N always draws seed
+N, so a seed is the same draw in every bench and at every corner. Every run is made even after a
+failure, and the target exits non-zero at the end if any bench failed. The whole set takes about 80
+minutes on two cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 30 14 28
+
+   * - Set
+     - Bench
+     - Rows
+     - Limit
+     - Conditions, 40 seeds at each
+   * - yield
+     - yield
+     - yield_low_vin
+     - at most 2.5%
+     - ss_cold, VIN 3.1 V, 2 mA, 2.8 V range, -20 and 85 C
+   * - 1.8 V range accuracy
+     - yield_lo
+     - mc_vout_lo_error
+     - at most 2%
+     - ss_cold, VIN 3.1 V, 2 mA, -20 and 85 C
+   * - VDDL absent
+     - no_vddl
+     - mc_vddl_absent_peak, mc_vddl_absent_error
+     - at most 1.98 V, at most 2%
+     - ss_cold, fs_cold and ss_low_passives, VIN 3.1 and 3.6 V, -20 and 85 C
+   * - load kick
+     - loop
+     - mc_kick_lo_light, mc_kick_lo_full, mc_kick_hi_light, mc_kick_hi_full
+     - at most 0.2
+     - ff_hot and ss_cold, VIN 3.1 and 3.6 V, -20 and 85 C
+   * - 1 us load step
+     - fast_step
+     - mc_fast_step_lo_up_min, mc_fast_step_lo_up_max, mc_fast_step_lo_down_min,
+       mc_fast_step_lo_down_max
+     - 1.62 to 1.98 V
+     - ss_cold, VIN 3.1 V, -20 and 85 C
+
+Two benches were added for these sets. yield_lo is the yield bench in the 1.8 V range. VIN ramps
+from 0 V in 5 us into 2 mA of load, the run starts from 0 V with uic for the same reason, and the
+error is that of the settled output over the last 2 us. no_vddl ramps VIN from 0 V in 10 us into
+50 uA, as the defaults bench does, but holds VDDL and RANGE at 0 for the whole 60 us. It also starts
+from 0 V with uic, because an operating point at VIN = 0 can land on a false state of the xhigh_po
+strings and a nodeset would choose the latch's state. It gives the output peak and the error from
+1.8 V over the last 5 us, and fails a run whose output is not within 3% of 1.8 V there, so a latch
+that took range 1 fails. It also prints the highest ``range_h``, which has no row.
+
+The corners of the VDDL-absent set come from signoff sim of no_vddl without mismatch at the three
+corners and the seven crossings, at both VIN and temperature ends. The peak was at most 1.86 V
+everywhere except at VIN 3.6 V and -20 C with slow NMOS devices: 2.008 V at ss_cold, 2.012 V at
+ss_low_passives and 1.992 V at fs_cold. fs is also the hard corner for the range latch. The kick set
+adds ss_cold to ff_hot because the full-load kick in the 2.8 V range is within 1% at the two corners at
+VIN 3.6 V and -20 C (0.156).
+
+CI runs 5 seeds of each set at one or two points, which adds about 270 CPU seconds to a CI run, or
+about 40 seconds on its 8 cores. These rows are in the sign-off configuration:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 28 38
+
+   * - Row
+     - Figure
+     - At
+   * - vout_lo_mismatch
+     - yield_lo.err_lo_pct
+     - ss_cold, VIN 3.1 V, -20 C
+   * - vddl_absent_mismatch_peak, vddl_absent_mismatch_error
+     - no_vddl.peak_v, no_vddl.err_pct
+     - ss_cold, VIN 3.6 V, -20 C
+   * - kick_lo_light_mismatch, kick_hi_light_mismatch
+     - loop.kick_lo_light_ratio, loop.kick_hi_light_ratio
+     - ff_hot, VIN 3.1 V, 85 C
+   * - kick_hi_full_mismatch
+     - loop.kick_hi_full_ratio
+     - ss_cold, VIN 3.6 V, -20 C
+   * - fast_step_lo_up_mismatch, fast_step_lo_down_mismatch
+     - fast_step.min_lo_up_v, fast_step.max_lo_down_v
+     - ss_cold, 85 C
+
+In ``signoff run signoff/orr_dual_range_ldo.toml -j 2`` of 2026-12-23 every one of these rows was met
+except vddl_absent_mismatch_peak, whose seed 4 peaked at 2.659 V and seed 3 at 1.990 V. That row
+stands on the pending list. The whole run took 19 minutes on two cores.
+
+Results
+~~~~~~~
+
+The figures below come from ``make mc`` of 2026-12-23 on this revision's netlists, except the
+fast_step set. That set was run again the same day by the command that ``make mc`` gives it
+(``signoff sim benches/mc.toml fast_step --corner ss_cold -j 2 --out build/mc/fast_step``), after
+the bench was changed to leave out a settling time that never comes instead of dropping the whole
+run. "Outside" counts the runs past the limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 12 32 10 10
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Outside
+     - Status
+   * - yield_low_vin
+     - at most 2.5%
+     - 1.195%
+     - ss_cold, -20 C, VIN 3.1 V, seed 28
+     - 0 of 80
+     - met
+   * - mc_vout_lo_error
+     - at most 2%
+     - 1.037%
+     - ss_cold, -20 C, VIN 3.1 V, seed 28
+     - 0 of 80
+     - met
+   * - mc_vddl_absent_peak
+     - at most 1.98 V
+     - 2.978 V
+     - fs_cold, -20 C, VIN 3.6 V, seed 7
+     - 58 of 480
+     - *missed*
+   * - mc_vddl_absent_error
+     - at most 2%
+     - 1.392%
+     - ss_low_passives, 85 C, VIN 3.6 V, seed 34
+     - 0 of 480
+     - met
+   * - mc_kick_lo_light
+     - at most 0.2
+     - 0.190
+     - ff_hot, 85 C, VIN 3.6 V, seed 32
+     - 0 of 318
+     - *not measured*
+   * - mc_kick_lo_full
+     - at most 0.2
+     - 0.059
+     - ff_hot, 85 C, VIN 3.1 V, seed 22
+     - 0 of 318
+     - *not measured*
+   * - mc_kick_hi_light
+     - at most 0.2
+     - 0.212
+     - ff_hot, -20 C, VIN 3.1 V, seed 15
+     - 21 of 318
+     - *missed*
+   * - mc_kick_hi_full
+     - at most 0.2
+     - 0.170
+     - ss_cold, -20 C, VIN 3.6 V, seed 29
+     - 0 of 318
+     - *not measured*
+   * - mc_fast_step_lo_up_min
+     - at least 1.62 V
+     - 1.5987 V
+     - ss_cold, -20 C, seed 31
+     - 13 of 80
+     - *missed*
+   * - mc_fast_step_lo_up_max
+     - at most 1.98 V
+     - 1.8241 V
+     - ss_cold, -20 C, seed 24
+     - 0 of 80
+     - met
+   * - mc_fast_step_lo_down_min
+     - at least 1.62 V
+     - 1.7746 V
+     - ss_cold, 85 C, seed 34
+     - 0 of 80
+     - met
+   * - mc_fast_step_lo_down_max
+     - at most 1.98 V
+     - 1.9545 V
+     - ss_cold, 85 C, seed 31
+     - 0 of 80
+     - met
+
+The output error in the 1.8 V range follows the yield row seed by seed (a correlation of 0.91 at each
+temperature end). Seed 28 is the worst of both, at 1.04% against 1.19% in the 2.8 V range.
+
+The range latch takes range 0 without VDDL in every run. ``range_h`` never rises above 0.25 V, and every
+run ends within 1.4% of 1.8 V. The output peak misses only at VIN 3.6 V and -20 C (17 of 40 runs at
+fs_cold, 18 at ss_cold and 23 at ss_low_passives), where the power-up itself overshoots. In seed 7 at
+fs_cold the VIN-ready hold lets go at 8.2 us, with VIN at 2.94 V and still rising, and the push of
+ldo_clamp turns on. VOUT leaves 0.1 V at 9.4 us and reaches 2.88 V by 10.0 us, with ``fb`` at 1.9 V and
+``v2`` near 2.2 V, and it is back at 1.85 V by 11 us. The same 10 us ramp with VDDL present and no
+mismatch peaks at 2.003 V in the 1.8 V range and 3.077 V in the 2.8 V range at ss_cold, -20 C, VIN 3.6 V
+(signoff sim of the powerup bench with ``--at vdd=3.6 --at temp=-20``). The powerup rows run at VIN 3.1
+V only at that corner, which is why they do not show it.
+
+Two of the 320 loop runs gave no figures. At ss_cold, 85 C, in the 2.8 V range, the operating point of
+seed 7 (VIN 3.1 V, 2 mA) and of seed 23 (VIN 3.6 V, 0.05 mA) settled in the false state of the
+xhigh_po strings with VOUT above VIN, so the four kick rows are not measured. The yield bench regulates
+with seed 7 under the same conditions from its VIN ramp. The worst figures above are taken from the
+other 318 runs. The light-load kick in the 2.8 V range exceeds 0.2 at every point of both corners, and
+the samples whose output sits low ring most (a correlation of -0.65 between the ratio and VOUT at
+ff_hot, VIN 3.1 V). Seed 15 is the worst at all four points of ff_hot.
+
+The 1 us load step in the 1.8 V range dips below 1.62 V in 13 of 80 runs, spread over both temperature
+ends. The dip ends when the push of ldo_clamp opens. Its floor follows the resting level of the
+comparator node ``lo`` before the step (a correlation of 0.69 over the 40 seeds at -20 C) rather than
+the static output error, so the offset of the window's low side sets how far ``fb`` falls before the
+push acts. In seed 31 the push opens with ``fb`` at 1.082 V, against 1.107 V without mismatch. These
+internal levels come from ngspice runs of the signoff decks with the kit's ngspice initialization and
+more nodes saved, and the floor of seed 31 does not move by more than 0.5 mV with a 1 ns step limit.
+In the same runs the 2.8 V range reaches 2.9926 V on the release (85 C, seed 39). Its 3 V row is
+judged without mismatch only.
+
+In 11 of the 80 runs the output never comes within 1% of 1.8 V after a step, because the static error
+of that sample alone is over 1% (1.8241 V at 0.05 mA in seed 24, 1.7813 V at 2 mA in seed 28). The
+fast_step bench then leaves that settling time out and notes it, so its extremes still count. The
+settling rows hold no mismatch set.
+
 Crossings
 ---------
 

@@ -413,14 +413,23 @@ def test_fast_step_picks_either_extreme_of_a_ring(tmp_path):
         assert out['min_lo_up_v'] == pytest.approx(1.8 - low, abs=2e-4)
 
 
-def test_fast_step_fails_unsettled_before_a_step_or_at_the_next(tmp_path):
+def test_fast_step_fails_unregulated_before_a_step(tmp_path):
     step_files(tmp_path, 'fast_step', lambda t: np.where(t < 20e-6, 1.7, 1.8), load_wave(2.8, 0.1, 0.15))
     with pytest.raises(measure.MeasureError, match='not regulating'):
         measure.bench_fast_step(tmp_path)
+
+
+def test_fast_step_leaves_out_a_settling_time_that_never_comes(tmp_path, capsys):
+    # 1.7% low until the next edge, as a sample with a large offset sits at 2 mA
     step_files(tmp_path, 'fast_step', lambda t: np.where((t > 20e-6) & (t <= 60e-6), 1.77, 1.8),
                load_wave(2.8, 0.1, 0.15))
-    with pytest.raises(measure.MeasureError, match='not within 1%'):
-        measure.bench_fast_step(tmp_path)
+    out = measure.bench_fast_step(tmp_path)
+    assert 'settle_lo_up_us' not in out
+    assert 'not within 1%' in capsys.readouterr().out
+    assert out['min_lo_up_v'] == pytest.approx(1.77)
+    assert out['max_lo_up_v'] == pytest.approx(1.8)
+    assert out['settle_lo_down_us'] == pytest.approx(0, abs=0.01)
+    assert out['settle_hi_up_us'] == pytest.approx(2 * math.log(0.1 / 0.028), abs=0.03)
 
 
 def range_wave(t, edge, start, end, under, tau):
@@ -540,6 +549,52 @@ def test_yield_and_startup_fail_above_vin(tmp_path):
         measure.bench_startup(tmp_path)
 
 
+def test_yield_lo_error_either_side_of_its_own_nominal(tmp_path):
+    t = np.linspace(0, 40e-6, 401)
+    vin = np.clip(t / 5e-6, 0, 1) * 3.1
+    for final in (1.8 * 1.015, 1.8 * 0.985):
+        write_output(tmp_path / 'yield_lo.txt', t, np.minimum(vin, final), vin)
+        assert measure.bench_yield_lo(tmp_path)['err_lo_pct'] == pytest.approx(1.5, rel=1e-6)
+    # settled in the 2.8 V range
+    write_output(tmp_path / 'yield_lo.txt', t, np.minimum(vin, 2.8), vin)
+    with pytest.raises(measure.MeasureError, match='not regulating'):
+        measure.bench_yield_lo(tmp_path)
+
+
+def no_vddl_wave(t, bumps, final=1.8):
+    """VIN up in 10 us, VOUT up from 10 to 11 us, then Gaussian bumps of (time, height) on final."""
+    vin = 3.6 * np.clip(t / 10e-6, 0, 1)
+    vout = final * np.clip((t - 10e-6) / 1e-6, 0, 1)
+    for at, height in bumps:
+        vout = vout + height * np.exp(-((t - at) / 0.3e-6) ** 2)
+    return np.minimum(vout, vin), vin
+
+
+def test_no_vddl_takes_the_highest_peak_in_either_order(tmp_path):
+    t = np.linspace(0, 60e-6, 6001)
+    for bumps, kicks in ((((12e-6, 0.05), (20e-6, 0.1)), ((3e-6, 0.2), (8e-6, 0.4))),
+                         (((12e-6, 0.1), (20e-6, 0.05)), ((3e-6, 0.4), (8e-6, 0.2)))):
+        vout, vin = no_vddl_wave(t, bumps, 1.8 * 0.99)
+        range_h = sum(h * np.exp(-((t - at) / 0.3e-6) ** 2) for at, h in kicks)
+        write_output(tmp_path / 'no_vddl.txt', t, vout, vin, range_h)
+        out = measure.bench_no_vddl(tmp_path)
+        assert out['peak_v'] == pytest.approx(1.8 * 0.99 + 0.1, abs=1e-4)
+        assert out['err_pct'] == pytest.approx(1.0, rel=1e-6)
+        assert out['range_h_peak_v'] == pytest.approx(0.4, abs=1e-4)
+
+
+def test_no_vddl_fails_in_the_other_range_or_without_range_h(tmp_path):
+    t = np.linspace(0, 60e-6, 6001)
+    vout, vin = no_vddl_wave(t, (), 2.8)
+    write_output(tmp_path / 'no_vddl.txt', t, vout, vin, np.where(t > 5e-6, 3.6, 0))
+    with pytest.raises(measure.MeasureError, match='not regulating'):
+        measure.bench_no_vddl(tmp_path)
+    vout, vin = no_vddl_wave(t, ())
+    write_output(tmp_path / 'no_vddl.txt', t, vout, vin)
+    with pytest.raises(measure.MeasureError, match='columns'):
+        measure.bench_no_vddl(tmp_path)
+
+
 def loop_files(folder, kick_base=None):
     f = np.logspace(2, 8, 121)
     loop = integrator_and_pole(f)
@@ -587,7 +642,7 @@ def test_loop_bench_fails_the_kick_of_an_oscillating_output(tmp_path):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(measure.MeasureError):
         measure.bench_dc(tmp_path)
-    for bench in ('fast_step', 'range_change', 'bias_start', 'loop'):
+    for bench in ('fast_step', 'range_change', 'bias_start', 'loop', 'yield_lo', 'no_vddl'):
         with pytest.raises(measure.MeasureError):
             measure.BENCHES[bench](tmp_path)
 

@@ -109,6 +109,14 @@ Figures from `signoff run signoff/orr_dual_range_ldo.toml` (kind models) on the 
 | VIN up in 1 us from an all-zero state: output error at the end, 1.8 V range | at most 2 | 0.1618 | % | ff_hot temp=85 | met on the schematic |
 | VIN up in 1 us from an all-zero state: output error at the end, 2.8 V range | at most 2 | 0.17893 | % | ff_hot temp=85 | met on the schematic |
 | devices whose .noise contribution is negative or NaN, in either range | at most 0 | 7 |  | ss_cold | missed on the schematic |
+| 1.8 V range at VIN 3.1 V and 2 mA: output error of 5 mismatch runs | at most 2 | 0.57507 | % | ss_cold temp=-20 vdd=3.1 sample 3 | met on the schematic |
+| power-up with VDDL and RANGE held at 0: output peak of 5 mismatch runs | at most 1.98 | 2.6587 | V | ss_cold temp=-20 vdd=3.6 sample 4 | missed on the schematic |
+| power-up with VDDL and RANGE held at 0: output error from 1.8 V at the end of 5 mismatch runs | at most 2 | 1.0262 | % | ss_cold temp=-20 vdd=3.6 sample 3 | met on the schematic |
+| 1.8 V range, 0.05 mA: kick ratio of 5 mismatch runs | at most 0.2 | 0.18069 |  | ff_hot temp=85 vdd=3.1 sample 1 | met on the schematic |
+| 2.8 V range, 0.05 mA: kick ratio of 5 mismatch runs | at most 0.2 | 0.19135 |  | ff_hot temp=85 vdd=3.1 sample 4 | met on the schematic |
+| 2.8 V range, 2 mA: kick ratio of 5 mismatch runs | at most 0.2 | 0.16884 |  | ss_cold temp=-20 vdd=3.6 sample 5 | met on the schematic |
+| 1.8 V range: lowest output, 0.05 to 2 mA in 1 us, 5 mismatch runs | at least 1.62 | 1.6266 | V | ss_cold temp=85 sample 3 | met on the schematic |
+| 1.8 V range: highest output, 2 to 0.05 mA in 1 us, 5 mismatch runs | at most 1.98 | 1.927 | V | ss_cold temp=85 sample 1 | met on the schematic |
 
 ## Using it
 
@@ -119,11 +127,13 @@ make typ     # netlists the schematics and runs the whole regulator at typical
 make test    # unit tests of the measurements, then signoff run on every corner
 ```
 
-`make corners` runs the specification rows at every corner and `make mc` the 40-run fixed-seed mismatch
-set of the yield row. `make crossings` runs the block benches and the short whole-regulator benches at
-the crossings of the specification's ranges, outside CI (about 17 minutes on 2 cores), and
-`doc/verification.rst` records what they gave. `make netlists` only netlists the xschem leaves into
-`build/netlist/`.
+`make corners` runs the specification rows at every corner. `make mc` runs the 40-run fixed-seed
+mismatch sets on the whole regulator (the yield row, the 1.8 V range under the yield conditions, the
+power-up with VDDL absent, the load kicks and the 1 us load steps in the 1.8 V range) outside CI, in
+about 80 minutes on 2 cores, and CI runs 5 seeds of each. `make crossings` runs the block benches and
+the short whole-regulator benches at the crossings of the specification's ranges, outside CI (about 17
+minutes on 2 cores). Verification, in its sections Mismatch sets and Crossings, records what both
+targets gave. `make netlists` only netlists the xschem leaves into `build/netlist/`.
 
 The project needs the SKY130 kit (sky130A under PDK_ROOT) and these tools: xschem, ngspice, Python 3 with
 NumPy and pytest, GNU make, and `signoff`, the sign-off command. `.ci/run` installs the Python packages
