@@ -29,17 +29,15 @@ rrng rng0 rng 1k
 
 xdut vin vddl 0 vref rng vout ldo_open
 
+.include nodeset_ip.inc
+.nodeset v(xdut.fbc)=1.2
+
 * 1 uA, 20 ns kick on top of the load
 vload lctl 0 pwl(0 {iload} 20u {iload} 20.001u {iload+1u} 20.021u {iload+1u} 20.022u {iload})
 xload vout 0 lctl sink_load
 
 * The outer local loop (VOUT, Cm1, buffer, mirror, v1, Cm2, pass device) has an unstable open-loop
 * pole pair at some corners, so no margin is read on it. The kick judges it in closed loop.
-* Newton, gmin and source stepping can settle in the false state of the xhigh_po divider even from
-* nodesets (fs, and ss with low passives, at -20 C and VIN 3.1 V), so every analysis takes its
-* operating point from a transient op instead: every node starts at 0 V with the sources at their
-* values, and the run goes to 100 us. Ramping the sources inside optran let the divider fall into the
-* same state at fs, -20 C. reset clears the optran setting, so it follows each reset.
 .control
 set num_threads=1
 foreach r 0 1
@@ -47,7 +45,6 @@ foreach r 0 1
     alterparam rsel=$r
     alterparam iload=$il
     reset
-    optran 0 0 0 50n 100u 0
     op
     print v(vout) v(vin) > loop_op_{$r}_{$il}.txt
     alter v.xdut.vmain ac = 1

@@ -269,16 +269,15 @@ The bottom plate of a MIM unit carries about 40 fF to the substrate. The schemat
 plates on x and Cm2's on v1, the high-impedance first-stage output. The pins are now turned so the
 bottom plates sit on VOUT, z and VSS.
 
-out of dropout. The tail is now W=4 (about 2 uA): 1.633 V and 2.96 V (signoff run of the models
-configuration, ss_cold and tt).
-
 False operating point of the AC benches at the crossings
 --------------------------------------------------------
 At fs and at ss with low passives, -20 C, VIN 3.1 V, 2 mA, the loop bench's operating point ended in the
 divider's false state (VOUT 3.34 and 3.42 V against 3.11 V of VIN) after Newton from the nodesets, gmin
 stepping and source stepping. The psrr bench read 0.61 dB at 10 kHz at ss with low passives, -20 C,
 because ac worked out its own operating point after op and landed in the same state. The loop and psrr
-benches now take every operating point from ngspice's transient op, from 0 V with the sources at their
-values, for 100 us. Every loop and PSRR row then has a real operating point at every crossing, and the
-figures at the three corners moved by at most 0.05 degrees (make crossings and signoff sim of both
-benches).
+benches then took every operating point from ngspice's transient op, from 0 V with the sources at their
+values, for 100 us. Every loop and PSRR row had a real operating point at every crossing, and the figures
+at the three corners moved by at most 0.05 degrees (make crossings and signoff sim of both benches, on
+the schematic core). On the extracted core the same transient op ended with VOUT at 0 V at ff_hot,
+-20 C, 3.6 V in the 2.8 V range at 2 mA, a corner that CI runs, so both benches are back on the nodesets.
+The false state at fs_cold and ss_low_passives stands on the pending list with the crossings.

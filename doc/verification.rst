@@ -841,13 +841,19 @@ the real point, but ac works its operating point out again, starting from op's s
 one was the false state. The startup bench, which powers up from 0 V, regulates at the same crossings, so
 this is the benches' start and not the circuit.
 
-Both benches now take every analysis's operating point from ngspice's transient op (optran), which starts
+Both benches then took every analysis's operating point from ngspice's transient op (optran), which starts
 every node at 0 V with the sources at their values and runs for 100 us. The same transient with the
 sources ramped over 20 us let the divider fall into the false state at fs_cold. At -20 C at
-ss_low_passives the PSRR at 10 kHz is now 40.1 dB. At tt, ss_cold and ff_hot the change moved no loop
+ss_low_passives the PSRR at 10 kHz was then 40.1 dB. At tt, ss_cold and ff_hot the change moved no loop
 or PSRR figure by more than 0.05 degrees or 0.01 dB (pm_lo_light 70.46 degrees against 70.51, from
 ``signoff sim signoff/orr_dual_range_ldo.toml loop --corner tt,ss_cold,ff_hot`` and the same for psrr,
 on 2026-12-23).
+
+On the extracted core this transient op ended with VOUT at 0 V at ff_hot, -20 C, 3.6 V in the 2.8 V
+range at 2 mA (``signoff run signoff/orr_dual_range_ldo.toml``, 2026-12-23), so every loop row failed to
+run at a corner that CI covers. Both benches went back to the nodesets, with which every run at tt,
+ss_cold and ff_hot regulates on the extracted core. The false state at fs_cold and ss_low_passives is
+therefore back for the crossings, and stands on the pending list.
 
 Kick ratio at ff with high passives
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -860,6 +866,14 @@ changed from 30 um to 20 um and to 45 um, the same case gives 0.121 and 0.543 (t
 that case, run in ngspice on 2026-12-23). The high resistor corner raises Rz, and with ff devices, -20 C
 and the highest VIN this is the least damped case. It is a circuit case and stands in
 ``signoff/pending``.
+
+On the extracted core (``signoff sim benches/crossings.toml loop --corner
+ff_high_passives,ss_low_passives,fs_cold --samples 0``, 2026-12-23) the same case gives 0.232. A shorter
+Rz helps there (0.143 at 25 um) but lifts the light-load kick in the 2.8 V range at ff_hot, 85 C, 3.1 V
+from 0.192 to 0.215 (0.205 at 27 um), in scratch runs of the extracted netlist, so Rz stays at 30 um. In
+the same run at ss_low_passives, -20 C, 3.6 V, the transient operating point of the 2.8 V range at 2 mA
+ended with VOUT at 0 V, so that run gave no figure. The other runs of the three crossings met every loop
+row.
 
 Block benches
 ~~~~~~~~~~~~~
