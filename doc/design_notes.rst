@@ -243,10 +243,11 @@ time the output had fallen 200 mV. We tried three things. A stronger push (M14 t
 did not move the lowest point at all and overshot to 2.02 V, because the dip is over before the push
 comes on. A direct pull-down of v2 from pu latched the output at 2.75 V. Moving the low-side devices next
 to each other, with M11 and M12 at L=1 and M12 three times M11, brought it to 1.60 V, and that change is
-kept. The row was met only once the fixed tail went from W=4 to W=5 (about 2.5 uA): 1.628 V at ss_cold,
-85 C. The larger tail had lifted the 10 us power-up in the 2.8 V range to 3.03 V before (see the fixed
-tail note below), but with M20 it now peaks at 2.83 V. The light-load kick in the 2.8 V range rises to
-0.192 against 0.2.
+kept. The row was met only once the fixed tail went from W=4 to W=5 (about 2.5 uA): 1.627 V at ss_cold,
+85 C, though one of the five mismatch runs of CI still reaches 1.6115 V. The larger tail had lifted the 10 us power-up in the 2.8 V range to 3.03 V before (see the fixed
+tail note above), but with M20 it now peaks at 2.83 V. The light-load kick in the 2.8 V range rises to
+0.192 against 0.2, and one of its five mismatch runs in CI to 0.206. Rz and C20 were tried
+against it and each broke another kick row (see the pending list).
 
 Faster push overshoots start-up
 -------------------------------

@@ -282,9 +282,11 @@ the layout were changed.
        on the output window's ``lo`` and ``pu`` delayed its push by about 0.3 us.
      - serious
      - The low-side devices sit together, M11 and M12 are L=1 and M12 is three times M11, and the fixed
-       tail is W=5 (about 2.5 uA). The lowest output is now 1.628 V (ss_cold, 85 C). The light-load kick
-       in the 2.8 V range rises to 0.192.
-     - fast_step_lo_up_min at every corner and both temperature ends; kick_hi_light.
+       tail is W=5 (about 2.5 uA). The lowest output is now 1.627 V (ss_cold, 85 C), but one of the
+       five mismatch runs of CI reaches 1.6115 V, which stays open. The light-load kick in the 2.8 V
+       range rises to 0.192, and one of its five mismatch runs to 0.206, also open.
+     - fast_step_lo_up_min at every corner and both temperature ends; fast_step_lo_up_mismatch and
+       kick_hi_light_mismatch (both open); kick_hi_light.
    * - R28
      - With the faster low side, the 10 us VIN ramp in the 1.8 V range peaked at 2.83 V (ss, -20 C),
        because the push acted freely from 0 V after the VIN-ready hold.

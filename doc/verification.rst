@@ -499,9 +499,11 @@ about 40 seconds on its 8 cores. These rows are in the sign-off configuration:
      - fast_step.min_lo_up_v, fast_step.max_lo_down_v
      - ss_cold, 85 C
 
-In ``signoff run signoff/orr_dual_range_ldo.toml -j 2`` of 2026-12-23 every one of these rows was met
-except vddl_absent_mismatch_peak, whose seed 4 peaked at 2.659 V and seed 3 at 1.990 V. That row
-stands on the pending list. The whole run took 19 minutes on two cores.
+On the schematic core before it was drawn, ``signoff run signoff/orr_dual_range_ldo.toml -j 2`` of
+2026-12-23 met every one of these rows except vddl_absent_mismatch_peak, whose seed 4 peaked at 2.659 V
+and seed 3 at 1.990 V. On the extracted core, in the clean-clone CI run of the same day, that row is met
+(1.820 V), and two others miss, which stand on the pending list: kick_hi_light_mismatch with 0.206 at
+sample 4 and fast_step_lo_up_mismatch with 1.6115 V at sample 3. The other rows are met.
 
 Results
 ~~~~~~~

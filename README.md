@@ -32,39 +32,39 @@ Figures from `signoff run signoff/orr_dual_range_ldo.toml` (kind models) at tt, 
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| 1.8 V range: worst output error from 1.8 V, 0.05 to 2 mA | at most 2 | 0.45607 | % | ss_cold temp=85 vdd=3.6 | met on the schematic |
-| 2.8 V range: worst output error from 2.8 V, 0.05 to 2 mA | at most 2 | 0.35484 | % | ff_hot temp=85 vdd=3.6 | met on the schematic |
-| 2.8 V range at VIN 3.1 V and 2 mA: output error of every mismatch run | at most 2.5 | 1.3742 | % | ss_cold temp=-20 vdd=3.1 sample 8 | met on the schematic |
-| phase margin, 1.8 V range, 0.05 mA | at least 50 | 72.915 | deg | ff_hot temp=85 vdd=3.6 | met on the schematic |
-| phase margin, 1.8 V range, 2 mA | at least 50 | 87.931 | deg | ff_hot temp=85 vdd=3.1 | met on the schematic |
-| phase margin, 2.8 V range, 0.05 mA | at least 50 | 79.025 | deg | ff_hot temp=85 vdd=3.1 | met on the schematic |
-| phase margin, 2.8 V range, 2 mA | at least 50 | 89.939 | deg | ff_hot temp=85 vdd=3.1 | met on the schematic |
-| gain margin, 1.8 V range, 0.05 mA | at least 10 | 46.706 | dB | ff_hot temp=-20 vdd=3.1 | met on the schematic |
-| gain margin, 1.8 V range, 2 mA | at least 10 | 26.025 | dB | ff_hot temp=-20 vdd=3.6 | met on the schematic |
-| gain margin, 2.8 V range, 0.05 mA | at least 10 | 36.839 | dB | ff_hot temp=-20 vdd=3.6 | met on the schematic |
-| gain margin, 2.8 V range, 2 mA | at least 10 | 24.013 | dB | tt temp=-20 vdd=3.6 | met on the schematic |
-| 1.8 V range: output deviation, 0.05 to 2 mA in 10 us | at most 200 | 40.827 | mV | ss_cold temp=85 | met on the schematic |
-| 1.8 V range: output deviation, 2 to 0.05 mA in 10 us | at most 200 | 47.985 | mV | ss_cold temp=85 | met on the schematic |
-| 2.8 V range: output deviation, 0.05 to 2 mA in 10 us | at most 200 | 35.789 | mV | ss_cold temp=85 | met on the schematic |
-| 2.8 V range: output deviation, 2 to 0.05 mA in 10 us | at most 200 | 42.754 | mV | ss_cold temp=85 | met on the schematic |
-| PSRR at 10 kHz, 2 mA, VIN 3.3 V, 2.8 V range | at least 30 | 32.984 | dB | ss_cold temp=85 vdd=3.3 | met on the schematic |
-| 1.8 V to 2.8 V range change at 0.05 mA: time to stay within 1% of 2.8 V | at most 20 | 5.5472 | us | ss_cold temp=-20 vdd=3.1 vddl=1.98 | met on the schematic |
-| 1.8 V to 2.8 V range change at 0.05 mA: highest output | at most 3 | 2.7975 | V | ss_cold temp=-20 vdd=3.1 vddl=1.62 | met on the schematic |
-| supply current at no load, taken from a transient | at most 80 | 64.787 | uA | tt | met on the schematic |
-| whole regulator at typical: worst settled error through load steps in both ranges and a range change | at most 2 | 0.12352 | % | tt | met on the schematic |
-| power-up from a VIN ramp with its self-biased bias: output error at the end, 1.8 V range | at most 2 | 0.24029 | % | ff_hot temp=85 | met on the schematic |
-| power-up from a VIN ramp with its self-biased bias: output error at the end, 2.8 V range | at most 2 | 0.25159 | % | ff_hot temp=85 | met on the schematic |
+| 1.8 V range: worst output error from 1.8 V, 0.05 to 2 mA | at most 2 | 0.40245 | % | ss_cold temp=85 vdd=3.6 | met on the schematic |
+| 2.8 V range: worst output error from 2.8 V, 0.05 to 2 mA | at most 2 | 0.2975 | % | ff_hot temp=85 vdd=3.6 | met on the schematic |
+| 2.8 V range at VIN 3.1 V and 2 mA: output error of every mismatch run | at most 2.5 | 1.1439 | % | ss_cold temp=-20 vdd=3.1 sample 39 | met on the schematic |
+| phase margin, 1.8 V range, 0.05 mA | at least 50 | 71.814 | deg | ff_hot temp=85 vdd=3.6 | met on the schematic |
+| phase margin, 1.8 V range, 2 mA | at least 50 | 88.127 | deg | ff_hot temp=85 vdd=3.1 | met on the schematic |
+| phase margin, 2.8 V range, 0.05 mA | at least 50 | 78.408 | deg | ff_hot temp=85 vdd=3.1 | met on the schematic |
+| phase margin, 2.8 V range, 2 mA | at least 50 | 90.052 | deg | ff_hot temp=85 vdd=3.1 | met on the schematic |
+| gain margin, 1.8 V range, 0.05 mA | at least 10 | 44.959 | dB | ff_hot temp=-20 vdd=3.6 | met on the schematic |
+| gain margin, 1.8 V range, 2 mA | at least 10 | 23.059 | dB | ff_hot temp=-20 vdd=3.6 | met on the schematic |
+| gain margin, 2.8 V range, 0.05 mA | at least 10 | 36.448 | dB | ff_hot temp=-20 vdd=3.6 | met on the schematic |
+| gain margin, 2.8 V range, 2 mA | at least 10 | 22.245 | dB | ff_hot temp=-20 vdd=3.6 | met on the schematic |
+| 1.8 V range: output deviation, 0.05 to 2 mA in 10 us | at most 200 | 39.62 | mV | ss_cold temp=85 | met on the schematic |
+| 1.8 V range: output deviation, 2 to 0.05 mA in 10 us | at most 200 | 46.689 | mV | ss_cold temp=85 | met on the schematic |
+| 2.8 V range: output deviation, 0.05 to 2 mA in 10 us | at most 200 | 34.863 | mV | ss_cold temp=85 | met on the schematic |
+| 2.8 V range: output deviation, 2 to 0.05 mA in 10 us | at most 200 | 42.384 | mV | ss_cold temp=85 | met on the schematic |
+| PSRR at 10 kHz, 2 mA, VIN 3.3 V, 2.8 V range | at least 30 | 33.189 | dB | ss_cold temp=85 vdd=3.3 | met on the schematic |
+| 1.8 V to 2.8 V range change at 0.05 mA: time to stay within 1% of 2.8 V | at most 20 | 5.4188 | us | ss_cold temp=-20 vdd=3.1 vddl=1.98 | met on the schematic |
+| 1.8 V to 2.8 V range change at 0.05 mA: highest output | at most 3 | 2.7979 | V | ss_cold temp=-20 vdd=3.1 vddl=1.62 | met on the schematic |
+| supply current at no load, taken from a transient | at most 80 | 65.185 | uA | tt | met on the schematic |
+| whole regulator at typical: worst settled error through load steps in both ranges and a range change | at most 2 | 0.098353 | % | tt | met on the schematic |
+| power-up from a VIN ramp with its self-biased bias: output error at the end, 1.8 V range | at most 2 | 0.18417 | % | ff_hot temp=85 | met on the schematic |
+| power-up from a VIN ramp with its self-biased bias: output error at the end, 2.8 V range | at most 2 | 0.1993 | % | ff_hot temp=85 | met on the schematic |
 | load-step deviation of the SystemVerilog model against the transistors, worst of the four steps | at most 20 |  | % |  | not measured |
-| PSRR at 1 MHz, 2 mA, 1.8 V range | at least 20 | 5.639 | dB | ff_hot | missed on the schematic (stretch) |
-| PSRR at 1 MHz, 2 mA, 2.8 V range | at least 20 | 2.7767 | dB | ss_cold | missed on the schematic (stretch) |
-| output noise from .noise, 10 Hz to 100 kHz, 2 mA, 1.8 V range, noiseless reference | at most 100 | 162.08 | uVrms | ff_hot | missed on the schematic (stretch) |
-| output noise from .noise, 10 Hz to 100 kHz, 2 mA, 2.8 V range, noiseless reference | at most 100 | 253.2 | uVrms | ff_hot | missed on the schematic (stretch) |
+| PSRR at 1 MHz, 2 mA, 1.8 V range | at least 20 | 5.7207 | dB | ff_hot | missed on the schematic (stretch) |
+| PSRR at 1 MHz, 2 mA, 2.8 V range | at least 20 | 2.8417 | dB | ss_cold | missed on the schematic (stretch) |
+| output noise from .noise, 10 Hz to 100 kHz, 2 mA, 1.8 V range, noiseless reference | at most 100 | 88.608 | uVrms | ff_hot | met on the schematic (stretch) |
+| output noise from .noise, 10 Hz to 100 kHz, 2 mA, 2.8 V range, noiseless reference | at most 100 | 137.2 | uVrms | ff_hot | missed on the schematic (stretch) |
 | pass device alone: current at VSD 0.24 V and VSG 2.4 V (dropout in the 2.8 V range at VIN 3.1 V) | at least 2 | 2.7667 | mA | ss_cold temp=85 vdd=3.1 | met on the schematic |
 | pass device alone: gm at 2 mA with VOUT at 1.8 V | at most 8 | 7.6556 | mS | ff_hot temp=-20 vdd=3.6 | met on the schematic |
 | pass device alone: gm at 2 mA with VOUT at 2.8 V | at most 8 | 6.7835 | mS | ff_hot temp=-20 vdd=3.6 | met on the schematic |
 | pass device alone: gate capacitance at 1 MHz at the dropout point, with its wire load | at most 1 | 0.2723 | pF | ff_hot temp=-20 vdd=3.1 | met on the schematic |
-| divider with the amplifier input as load: fb pole in the 1.8 V range, res_xhigh_po temperature coefficient restored | at least 7 | 8.594 | MHz | ss_cold temp=-20 | met on the schematic |
-| divider with the amplifier input as load: fb pole in the 2.8 V range, res_xhigh_po temperature coefficient restored | at least 7 | 7.1325 | MHz | ss_cold temp=-20 | met on the schematic |
+| divider with the amplifier input as load: fb pole in the 1.8 V range, res_xhigh_po temperature coefficient restored | at least 7 | 9.4955 | MHz | ss_cold temp=-20 | met on the schematic |
+| divider with the amplifier input as load: fb pole in the 2.8 V range, res_xhigh_po temperature coefficient restored | at least 7 | 7.2168 | MHz | ss_cold temp=-20 | met on the schematic |
 | divider ratio error in the 1.8 V range, sigma over the mismatch runs | at most 0.15 | 0.058714 | % | tt, sigma of 40 samples | met on the schematic |
 | divider ratio error in the 2.8 V range, sigma over the mismatch runs | at most 0.15 | 0.095147 | % | tt, sigma of 40 samples | met on the schematic |
 | range latch toward range 1: NMOS over PMOS current with the node at VIN/2 | at least 5 | 10.301 |  | ss_cold temp=-20 vdd=3.6 vddl=1.62 | met on the schematic |
@@ -72,51 +72,51 @@ Figures from `signoff run signoff/orr_dual_range_ldo.toml` (kind models) at tt, 
 | level shifter with its switch loads: delay from RANGE rising to range_h | at least 1.5, at most 4 | 1.7788 | us | ff_hot temp=-20 vdd=3.6 | met on the schematic |
 | level shifter with its switch loads: delay from RANGE falling to range_h | at least 1.5, at most 4 | 1.6491 | us | ff_hot temp=-20 vdd=3.6 | met on the schematic |
 | level shifter with its switch loads: lowest range_hb under a 1 us RANGE pulse | at least 2.8 | 3.1 | V | ff_hot temp=-20 vdd=3.1 | met on the schematic |
-| 1.8 V range: output peak on a 10 us VIN ramp | at most 1.98 | 1.7988 | V | ss_cold temp=-20 | met on the schematic |
-| 1.8 V range: output peak on a 100 us VIN ramp | at most 1.98 | 1.8138 | V | tt temp=-20 | met on the schematic |
-| 2.8 V range: output peak on a 10 us VIN ramp | at most 3 | 2.7975 | V | ss_cold temp=-20 | met on the schematic |
-| 2.8 V range: output peak on a 100 us VIN ramp | at most 3 | 2.8103 | V | tt temp=-20 | met on the schematic |
-| power-up with VDDL held at 0: output peak | at most 1.98 | 1.7988 | V | ss_cold | met on the schematic |
-| VDDL and RANGE fall from 1 while VIN stays: output afterwards | at most 1.98 | 1.7988 | V | ss_cold | met on the schematic |
-| power-up with RANGE left open: output peak | at most 1.98 | 1.7988 | V | ss_cold | met on the schematic |
-| 1.8 V range: output peak under RANGE pulses of 50 ns to 1 us | at most 1.98 | 1.7988 | V | ss_cold temp=-20 | met on the schematic |
-| 1.8 V range, 0.05 mA: next peak over first peak after a 1 uA, 20 ns load kick | at most 0.2 | 0.16486 |  | ff_hot temp=85 vdd=3.6 | met on the schematic |
-| 1.8 V range, 2 mA: next peak over first peak after a 1 uA, 20 ns load kick | at most 0.2 | 0.071452 |  | ff_hot temp=-20 vdd=3.6 | met on the schematic |
-| 2.8 V range, 0.05 mA: next peak over first peak after a 1 uA, 20 ns load kick | at most 0.2 | 0.18193 |  | ff_hot temp=85 vdd=3.1 | met on the schematic |
-| 2.8 V range, 2 mA: next peak over first peak after a 1 uA, 20 ns load kick | at most 0.2 | 0.11758 |  | ff_hot temp=-20 vdd=3.6 | met on the schematic |
+| 1.8 V range: output peak on a 10 us VIN ramp | at most 1.98 | 1.7997 | V | ss_cold temp=85 | met on the schematic |
+| 1.8 V range: output peak on a 100 us VIN ramp | at most 1.98 | 1.8134 | V | tt temp=85 | met on the schematic |
+| 2.8 V range: output peak on a 10 us VIN ramp | at most 3 | 2.8367 | V | ff_hot temp=-20 | met on the schematic |
+| 2.8 V range: output peak on a 100 us VIN ramp | at most 3 | 2.81 | V | tt temp=-20 | met on the schematic |
+| power-up with VDDL held at 0: output peak | at most 1.98 | 1.7991 | V | ss_cold | met on the schematic |
+| VDDL and RANGE fall from 1 while VIN stays: output afterwards | at most 1.98 | 1.7991 | V | ss_cold | met on the schematic |
+| power-up with RANGE left open: output peak | at most 1.98 | 1.7991 | V | ss_cold | met on the schematic |
+| 1.8 V range: output peak under RANGE pulses of 50 ns to 1 us | at most 1.98 | 1.7991 | V | ss_cold temp=-20 | met on the schematic |
+| 1.8 V range, 0.05 mA: next peak over first peak after a 1 uA, 20 ns load kick | at most 0.2 | 0.17205 |  | ff_hot temp=85 vdd=3.6 | met on the schematic |
+| 1.8 V range, 2 mA: next peak over first peak after a 1 uA, 20 ns load kick | at most 0.2 | 0.15966 |  | tt temp=-20 vdd=3.6 | met on the schematic |
+| 2.8 V range, 0.05 mA: next peak over first peak after a 1 uA, 20 ns load kick | at most 0.2 | 0.19248 |  | ff_hot temp=85 vdd=3.1 | met on the schematic |
+| 2.8 V range, 2 mA: next peak over first peak after a 1 uA, 20 ns load kick | at most 0.2 | 0.17014 |  | tt temp=-20 vdd=3.6 | met on the schematic |
 | PMOS bias unit current, 1.0 uA at typical | at least 0.7, at most 1.5 | 0.76396 | uA | ss_cold temp=-20 vdd=3.1 | met on the schematic |
 | NMOS bias unit current, 1.0 uA at typical | at least 0.7, at most 1.5 | 0.77564 | uA | ss_cold temp=-20 vdd=3.1 | met on the schematic |
-| 1.8 V range: lowest output, 0.05 to 2 mA in 1 us | at least 1.62 | 1.6058 | V | ss_cold temp=-20 | missed on the schematic |
-| 1.8 V range: highest output, 0.05 to 2 mA in 1 us | at most 1.98 | 1.8012 | V | ss_cold temp=85 | met on the schematic |
-| 1.8 V range: time from the start of the edge to stay within 1% of 1.8 V, 0.05 to 2 mA in 1 us | at most 10 | 1.87 | us | ss_cold temp=85 | met on the schematic |
-| 1.8 V range: lowest output, 2 to 0.05 mA in 1 us | at least 1.62 | 1.7951 | V | ff_hot temp=85 | met on the schematic |
-| 1.8 V range: highest output, 2 to 0.05 mA in 1 us | at most 1.98 | 1.9294 | V | ss_cold temp=85 | met on the schematic |
-| 1.8 V range: time from the start of the edge to stay within 1% of 1.8 V, 2 to 0.05 mA in 1 us | at most 10 | 3.39 | us | ss_cold temp=85 | met on the schematic |
-| 2.8 V range: lowest output, 0.05 to 2 mA in 1 us | at least 2.52 | 2.6679 | V | ss_cold temp=85 | met on the schematic |
-| 2.8 V range: highest output, 0.05 to 2 mA in 1 us | at most 3 | 2.8024 | V | ss_cold temp=85 | met on the schematic |
-| 2.8 V range: time from the start of the edge to stay within 1% of 2.8 V, 0.05 to 2 mA in 1 us | at most 10 | 2.31 | us | ss_cold temp=85 | met on the schematic |
-| 2.8 V range: lowest output, 2 to 0.05 mA in 1 us | at least 2.52 | 2.793 | V | ff_hot temp=85 | met on the schematic |
-| 2.8 V range: highest output, 2 to 0.05 mA in 1 us | at most 3 | 2.9923 | V | ss_cold temp=85 | met on the schematic |
-| 2.8 V range: time from the start of the edge to stay within 1% of 2.8 V, 2 to 0.05 mA in 1 us | at most 10 | 3.17 | us | ss_cold temp=85 | met on the schematic |
-| 2.8 V to 1.8 V range change at 0.05 mA: time to stay within 1% of 1.8 V | at most 20 | 8.9894 | us | ss_cold temp=-20 | met on the schematic |
-| 2.8 V to 1.8 V range change at 0.05 mA: lowest output | at least 1.62 | 1.6913 | V | ss_cold temp=-20 | met on the schematic |
-| 2.8 V to 1.8 V range change at 2 mA: time to stay within 1% of 1.8 V | at most 20 | 4.8534 | us | ss_cold temp=-20 | met on the schematic |
-| 2.8 V to 1.8 V range change at 2 mA: lowest output | at least 1.62 | 1.769 | V | ff_hot temp=85 | met on the schematic |
-| 1.8 V to 2.8 V range change at 2 mA: time to stay within 1% of 2.8 V | at most 20 | 5.3539 | us | ss_cold temp=85 | met on the schematic |
-| 1.8 V to 2.8 V range change at 2 mA: highest output | at most 3 | 2.8024 | V | ss_cold temp=85 | met on the schematic |
-| VIN up in 1 us from an all-zero state: time for the PMOS bias unit current to stay above 90% of its final value | at most 5 | 1 | us | ss_cold temp=85 | met on the schematic |
-| VIN up in 1 us from an all-zero state: time for the NMOS bias unit current to stay above 90% of its final value | at most 5 | 1.035 | us | ss_cold temp=85 | met on the schematic |
-| VIN up in 1 us from an all-zero state: output error at the end, 1.8 V range | at most 2 | 0.24029 | % | ff_hot temp=85 | met on the schematic |
-| VIN up in 1 us from an all-zero state: output error at the end, 2.8 V range | at most 2 | 0.25159 | % | ff_hot temp=85 | met on the schematic |
+| 1.8 V range: lowest output, 0.05 to 2 mA in 1 us | at least 1.62 | 1.6271 | V | ss_cold temp=85 | met on the schematic |
+| 1.8 V range: highest output, 0.05 to 2 mA in 1 us | at most 1.98 | 1.8009 | V | ss_cold temp=85 | met on the schematic |
+| 1.8 V range: time from the start of the edge to stay within 1% of 1.8 V, 0.05 to 2 mA in 1 us | at most 10 | 1.89 | us | ss_cold temp=85 | met on the schematic |
+| 1.8 V range: lowest output, 2 to 0.05 mA in 1 us | at least 1.62 | 1.7957 | V | ff_hot temp=85 | met on the schematic |
+| 1.8 V range: highest output, 2 to 0.05 mA in 1 us | at most 1.98 | 1.9309 | V | ss_cold temp=85 | met on the schematic |
+| 1.8 V range: time from the start of the edge to stay within 1% of 1.8 V, 2 to 0.05 mA in 1 us | at most 10 | 3.25 | us | ss_cold temp=85 | met on the schematic |
+| 2.8 V range: lowest output, 0.05 to 2 mA in 1 us | at least 2.52 | 2.67 | V | ss_cold temp=85 | met on the schematic |
+| 2.8 V range: highest output, 0.05 to 2 mA in 1 us | at most 3 | 2.8016 | V | ss_cold temp=85 | met on the schematic |
+| 2.8 V range: time from the start of the edge to stay within 1% of 2.8 V, 0.05 to 2 mA in 1 us | at most 10 | 2.29 | us | ss_cold temp=85 | met on the schematic |
+| 2.8 V range: lowest output, 2 to 0.05 mA in 1 us | at least 2.52 | 2.7944 | V | ff_hot temp=85 | met on the schematic |
+| 2.8 V range: highest output, 2 to 0.05 mA in 1 us | at most 3 | 2.991 | V | ss_cold temp=85 | met on the schematic |
+| 2.8 V range: time from the start of the edge to stay within 1% of 2.8 V, 2 to 0.05 mA in 1 us | at most 10 | 3.07 | us | ss_cold temp=85 | met on the schematic |
+| 2.8 V to 1.8 V range change at 0.05 mA: time to stay within 1% of 1.8 V | at most 20 | 8.634 | us | ss_cold temp=-20 | met on the schematic |
+| 2.8 V to 1.8 V range change at 0.05 mA: lowest output | at least 1.62 | 1.698 | V | ss_cold temp=-20 | met on the schematic |
+| 2.8 V to 1.8 V range change at 2 mA: time to stay within 1% of 1.8 V | at most 20 | 4.8007 | us | ss_cold temp=-20 | met on the schematic |
+| 2.8 V to 1.8 V range change at 2 mA: lowest output | at least 1.62 | 1.7754 | V | ff_hot temp=85 | met on the schematic |
+| 1.8 V to 2.8 V range change at 2 mA: time to stay within 1% of 2.8 V | at most 20 | 5.3611 | us | ss_cold temp=85 | met on the schematic |
+| 1.8 V to 2.8 V range change at 2 mA: highest output | at most 3 | 2.8016 | V | ss_cold temp=85 | met on the schematic |
+| VIN up in 1 us from an all-zero state: time for the PMOS bias unit current to stay above 90% of its final value | at most 5 | 0.99134 | us | ss_cold temp=85 | met on the schematic |
+| VIN up in 1 us from an all-zero state: time for the NMOS bias unit current to stay above 90% of its final value | at most 5 | 1.0181 | us | ss_cold temp=85 | met on the schematic |
+| VIN up in 1 us from an all-zero state: output error at the end, 1.8 V range | at most 2 | 0.18417 | % | ff_hot temp=85 | met on the schematic |
+| VIN up in 1 us from an all-zero state: output error at the end, 2.8 V range | at most 2 | 0.1993 | % | ff_hot temp=85 | met on the schematic |
 | devices whose .noise contribution is negative or NaN, in either range | at most 0 | 7 |  | ss_cold | missed on the schematic |
-| 1.8 V range at VIN 3.1 V and 2 mA: output error of 5 mismatch runs | at most 2 | 0.57507 | % | ss_cold temp=-20 vdd=3.1 sample 3 | met on the schematic |
-| power-up with VDDL and RANGE held at 0: output peak of 5 mismatch runs | at most 1.98 | 2.6587 | V | ss_cold temp=-20 vdd=3.6 sample 4 | missed on the schematic |
-| power-up with VDDL and RANGE held at 0: output error from 1.8 V at the end of 5 mismatch runs | at most 2 | 1.0262 | % | ss_cold temp=-20 vdd=3.6 sample 3 | met on the schematic |
-| 1.8 V range, 0.05 mA: kick ratio of 5 mismatch runs | at most 0.2 | 0.18069 |  | ff_hot temp=85 vdd=3.1 sample 1 | met on the schematic |
-| 2.8 V range, 0.05 mA: kick ratio of 5 mismatch runs | at most 0.2 | 0.19135 |  | ff_hot temp=85 vdd=3.1 sample 4 | met on the schematic |
-| 2.8 V range, 2 mA: kick ratio of 5 mismatch runs | at most 0.2 | 0.16884 |  | ss_cold temp=-20 vdd=3.6 sample 5 | met on the schematic |
-| 1.8 V range: lowest output, 0.05 to 2 mA in 1 us, 5 mismatch runs | at least 1.62 | 1.6266 | V | ss_cold temp=85 sample 3 | met on the schematic |
-| 1.8 V range: highest output, 2 to 0.05 mA in 1 us, 5 mismatch runs | at most 1.98 | 1.927 | V | ss_cold temp=85 sample 1 | met on the schematic |
+| 1.8 V range at VIN 3.1 V and 2 mA: output error of 5 mismatch runs | at most 2 | 0.74567 | % | ss_cold temp=-20 vdd=3.1 sample 2 | met on the schematic |
+| power-up with VDDL and RANGE held at 0: output peak of 5 mismatch runs | at most 1.98 | 1.8196 | V | ss_cold temp=-20 vdd=3.6 sample 2 | met on the schematic |
+| power-up with VDDL and RANGE held at 0: output error from 1.8 V at the end of 5 mismatch runs | at most 2 | 1.0868 | % | ss_cold temp=-20 vdd=3.6 sample 2 | met on the schematic |
+| 1.8 V range, 0.05 mA: kick ratio of 5 mismatch runs | at most 0.2 | 0.17812 |  | ff_hot temp=85 vdd=3.1 sample 4 | met on the schematic |
+| 2.8 V range, 0.05 mA: kick ratio of 5 mismatch runs | at most 0.2 | 0.206 |  | ff_hot temp=85 vdd=3.1 sample 4 | missed on the schematic |
+| 2.8 V range, 2 mA: kick ratio of 5 mismatch runs | at most 0.2 | 0.16629 |  | ss_cold temp=-20 vdd=3.6 sample 1 | met on the schematic |
+| 1.8 V range: lowest output, 0.05 to 2 mA in 1 us, 5 mismatch runs | at least 1.62 | 1.6115 | V | ss_cold temp=85 sample 3 | missed on the schematic |
+| 1.8 V range: highest output, 2 to 0.05 mA in 1 us, 5 mismatch runs | at most 1.98 | 1.944 | V | ss_cold temp=85 sample 2 | met on the schematic |
 
 ## Using it
 
