@@ -64,47 +64,34 @@ typ: netlists layout
 corners: netlists layout
 	signoff run $(CONFIG) --only spec
 
-# Each bench runs at the corners of its rows in benches/mc.toml. They are named again here to keep the
-# bench's other rows off the corners that file adds. Every run is made even after a failure, and the
-# target fails at the end if any did.
-mc: netlists layout
-	@mkdir -p build/mc; failed=""; \
-	for run in $(MC_RUNS); do \
-		bench=$${run%%:*}; corners=$${run#*:}; log=build/mc/$$bench.log; \
-		echo "mc $$bench $$corners"; \
-		signoff sim $(MC) $$bench --corner $$corners -j $(SIM_CORES) --out build/mc/$$bench > $$log 2>&1 \
-			|| failed="$$failed $$bench"; \
+# Runs signoff sim for every BENCH:CORNERS entry of $(3) on configuration $(1), with extra options $(4),
+# logging each to $(2)/BENCH.CORNERS.log. Every run is made even after a failure, and the target fails at
+# the end if any did.
+define sim_set
+	@mkdir -p $(2); failed=""; \
+	for run in $(3); do \
+		bench=$${run%%:*}; corners=$${run#*:}; log=$(2)/$$bench.$$corners.log; \
+		echo "$(2): $$bench $$corners"; \
+		signoff sim $(1) $$bench --corner $$corners $(4) -j $(SIM_CORES) --out $(2)/$$bench/$$corners \
+			> $$log 2>&1 || failed="$$failed $$bench.$$corners"; \
 		grep '^row ' $$log || echo "no row printed, see $$log"; \
 	done; \
 	test -z "$$failed" || { echo "failed:$$failed"; exit 1; }
+endef
+
+# Each bench runs at the corners of its rows in benches/mc.toml. They are named again here to keep the
+# bench's other rows off the corners that file adds.
+mc: netlists layout
+	$(call sim_set,$(MC),build/mc,$(MC_RUNS))
 
 # Rows keep their own sweeps of temperature, VIN and VDDL, so each crossing point is among the runs of its
-# corner. Every run is made even after a failure, and the target fails at the end if any did.
+# corner.
 crossings: netlists layout
-	@mkdir -p build/crossings; failed=""; \
-	for bench in $(CROSSING_BENCHES); do \
-		for corner in $(CROSSING_CORNERS); do \
-			log=build/crossings/$$bench.$$corner.log; \
-			echo "crossing $$bench $$corner"; \
-			signoff sim $(CROSSINGS) $$bench --corner $$corner --samples 0 -j $(SIM_CORES) \
-				--out build/crossings/$$bench/$$corner > $$log 2>&1 || failed="$$failed $$bench.$$corner"; \
-			grep '^row ' $$log || echo "no row printed, see $$log"; \
-		done; \
-	done; \
-	test -z "$$failed" || { echo "failed:$$failed"; exit 1; }
+	$(call sim_set,$(CROSSINGS),build/crossings,$(foreach b,$(CROSSING_BENCHES),$(CROSSING_CORNERS:%=$(b):%)),--samples 0)
 
 # Power-up on VIN ramps of 3 us to 1 ms at both load ends, at the sign-off corners and the crossings.
-# As with the crossings, every corner runs even after a failure.
 ramps: netlists layout
-	@mkdir -p build/ramps; failed=""; \
-	for corner in $(RAMP_CORNERS); do \
-		log=build/ramps/$$corner.log; \
-		echo "ramps $$corner"; \
-		signoff sim $(RAMPS) ramps --corner $$corner -j $(SIM_CORES) --out build/ramps/$$corner \
-			> $$log 2>&1 || failed="$$failed $$corner"; \
-		grep '^row ' $$log || echo "no row printed, see $$log"; \
-	done; \
-	test -z "$$failed" || { echo "failed:$$failed"; exit 1; }
+	$(call sim_set,$(RAMPS),build/ramps,$(RAMP_CORNERS:%=ramps:%))
 
 unit:
 	python3 -m pytest -q tests

@@ -510,7 +510,7 @@ Results
 
 The figures below come from ``make mc`` of 2026-12-23 on the core as it stood just before it was drawn
 (schematic netlists with wire loads), and have not been re-run on the extracted core, except where the
-short CI set below says so. The fast_step set is the exception in another way. That set was run again the same day by the command that ``make mc`` gives it
+short CI set below says so. The fast_step set is the exception in another way. That set was run again the same day with the bench and corner that ``make mc`` gives it
 (``signoff sim benches/mc.toml fast_step --corner ss_cold -j 2 --out build/mc/fast_step``), after
 the bench was changed to leave out a settling time that never comes instead of dropping the whole
 run. "Outside" counts the runs past the limit.
@@ -1257,7 +1257,7 @@ In CI the powerup rows ramp VIN in 10 and 100 us at 0.05 mA. ``make ramps`` wide
 ramps of 3 us, 30 us, 300 us and 1 ms from 0 V to the corner's VIN, in both ranges, with the sink of
 ``benches/load.inc`` set to 0.05 and 2 mA, each at -20 and 85 C. It runs ``signoff sim benches/ramps.toml
 ramps --corner C`` at tt, ss_cold, ff_hot and the seven crossings, and leaves each log in
-``build/ramps/C.log``. ``benches/ramps.toml`` includes the sign-off configuration and the crossing
+``build/ramps/ramps.C.log``. ``benches/ramps.toml`` includes the sign-off configuration and the crossing
 corners and adds the bench and its rows. Each run starts from 0 V with uic, because an operating point at
 VIN = 0 can settle in a false state of the xhigh_po strings with VOUT above VIN, and it goes on for 60 us
 after the ramp ends. The whole set takes about 50 minutes on three cores.
