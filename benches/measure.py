@@ -136,6 +136,14 @@ def deviation(t, v, base_start, edge, stop):
     return float(np.max(np.abs(window(t, v, edge, stop) - base)))
 
 
+def time_after_last(tt, outside, start):
+    """Time from start to the sample after the last one flagged in outside (0 if none is); the last
+    sample must be clear."""
+    if not outside.any():
+        return 0.0
+    return float(tt[np.nonzero(outside)[0][-1] + 1] - start)
+
+
 def settle_time(t, v, edge, target, band, stop=None):
     """Time from the edge until v stays within band (relative) of target up to stop (default: the
     end of the run); fails if it is not there at stop."""
@@ -148,10 +156,7 @@ def settle_time(t, v, edge, target, band, stop=None):
     if outside[-1]:
         raise MeasureError(f'not within {100 * band:g}% of {target:g} V at {1e6 * stop:g} us '
                            f'(at {vv[-1]:.4f} V)')
-    if not outside.any():
-        return 0.0
-    last = np.nonzero(outside)[0][-1]
-    return float(tt[last + 1] - edge)
+    return time_after_last(tt, outside, edge)
 
 
 def rise_time(t, x, start, final, fraction):
@@ -161,10 +166,7 @@ def rise_time(t, x, start, final, fraction):
     below = xx < fraction * final
     if below.size == 0 or below[-1]:
         raise MeasureError(f'below {100 * fraction:g}% of its final value at the end')
-    if not below.any():
-        return 0.0
-    last = np.nonzero(below)[0][-1]
-    return float(tt[last + 1] - start)
+    return time_after_last(tt, below, start)
 
 
 def kick_ratio(t, v, kick, stop):

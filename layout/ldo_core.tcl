@@ -234,9 +234,6 @@ proc draw_ring {type x1 y1 x2 y2} {
 }
 
 # placement in x
-set nets_all $ports
-set spine_nets {}
-set row_x0 0.0
 set row_widths {}
 foreach row $rows {
     set w 0
@@ -347,7 +344,7 @@ foreach row $rows {
     set chan_y0($k) [expr {$ry2 + 0.8}]
     set i [place_tracks $k]
     set y [expr {$chan_y0($k) + $i * $track_pitch + 0.8}]
-    foreach t $found { lappend row_terms [list $k {*}$t up] }
+    foreach t $found { lappend row_terms [list $k {*}$t] }
     incr k
 }
 
@@ -375,9 +372,9 @@ foreach mrow $mim_rows {
         rect metal4 [expr {$xt - 0.3}] [expr {$y1 - 3.0}] [expr {$xt + 0.3}] [expr {$y1 + 1.0}]
         rect metal3 [expr {$xt - 0.2}] [expr {$y1 - 3.0}] [expr {$xt + 0.2}] [expr {$y1 - 2.5}]
         rect via3 [expr {$xt - 0.16}] [expr {$y1 - 2.91}] [expr {$xt + 0.16}] [expr {$y1 - 2.59}]
-        lappend mim_terms [list $kbelow $top $xt [expr {$y1 - 3.0}] down]
+        lappend mim_terms [list $kbelow $top $xt [expr {$y1 - 3.0}]]
         set xb [expr {$x1 + 2.0}]
-        lappend mim_terms [list $kbelow $bottom $xb [expr {$y1 - 0.5}] down]
+        lappend mim_terms [list $kbelow $bottom $xb [expr {$y1 - 0.5}]]
         set x [expr {$x2 + 1.0 + $mim_gap}]
         set hmax [tcl::mathfunc::max $hmax $size]
     }
@@ -406,14 +403,14 @@ proc span {k net x} {
     dict lappend net_xs $net $x
 }
 foreach t $row_terms {
-    lassign $t k net x ys dir
+    lassign $t k net x ys
     set ty [dict get $track_y $k $net]
     rect metal1 [expr {$x - $strap_w / 2}] $ys [expr {$x + $strap_w / 2}] [expr {$ty + 0.16}]
     rect via1 [expr {$x - 0.13}] [expr {$ty - 0.13}] [expr {$x + 0.13}] [expr {$ty + 0.13}]
     span $k $net $x
 }
 foreach t $mim_terms {
-    lassign $t k net x ys dir
+    lassign $t k net x ys
     set ty [dict get $track_y $k $net]
     rect metal3 [expr {$x - 0.2}] [expr {$ty - 0.165}] [expr {$x + 0.2}] $ys
     rect via2 [expr {$x - 0.14}] [expr {$ty - 0.14}] [expr {$x + 0.14}] [expr {$ty + 0.14}]
