@@ -17,11 +17,17 @@ RAMPS := benches/ramps.toml
 RAMP_CORNERS := tt ss_cold ff_hot $(CROSSING_CORNERS)
 SIM_CORES ?= 2
 
+DATASHEET := benches/datasheet.toml
+DATASHEET_BENCHES ?= regulation dropout supply psrr_bands noise_density
+DATASHEET_OUT ?= build/datasheet
+SIGNOFF_OUT ?= build/signoff/orr_dual_range_ldo
+CORE_REPORT ?= $(dir $(patsubst %/,%,$(SIGNOFF_OUT)))ldo_core/report.json
+
 MC := benches/mc.toml
 MC_RUNS := yield:ss_cold yield_lo:ss_cold no_vddl:ss_cold,fs_cold,ss_low_passives fast_step:ss_cold \
 	loop:ff_hot,ss_cold
 
-.PHONY: netlists layout extract typ corners mc crossings ramps unit test pending
+.PHONY: netlists layout extract typ datasheet corners mc crossings ramps unit test pending
 
 netlists: $(NETLISTS) build/netlist/ldo_core.spice
 
@@ -58,8 +64,25 @@ extract: netlists layout
 doc/ldo_core_layout.png: layout/plot.py $(LAYOUT)
 	$(PYTHON_EXE) layout/plot.py build/layout/ldo_core.gds $(LYP) $@
 
+# the function bench at typical, and a plot of its run
 typ: netlists layout
-	signoff sim $(CONFIG) function --corner tt
+	signoff sim $(CONFIG) function --corner tt --out build/typ
+	python3 doc/datasheet.py --function build/typ/spec/function/tt --png build/typ/function_tt.png
+
+# The datasheet benches at the three corners, then doc/datasheet.rst and its plots from them and from the
+# latest signoff run in $(SIGNOFF_OUT). Every bench runs even after a failure, the document is written
+# with what ran, and the target fails at the end if a bench did. DATASHEET_BENCHES= only rewrites the
+# document from the runs already in $(DATASHEET_OUT).
+datasheet: netlists layout
+	@mkdir -p $(DATASHEET_OUT); failed=""; \
+	for bench in $(DATASHEET_BENCHES); do \
+		echo "$(DATASHEET_OUT): $$bench"; \
+		signoff sim $(DATASHEET) $$bench --corner tt,ss_cold,ff_hot -j $(SIM_CORES) --out $(DATASHEET_OUT)/$$bench \
+			> $(DATASHEET_OUT)/$$bench.log 2>&1 || failed="$$failed $$bench"; \
+	done; \
+	python3 doc/datasheet.py --signoff $(SIGNOFF_OUT) --core-report $(CORE_REPORT) --benches $(DATASHEET_OUT) \
+		--netlists build/netlist --out doc/datasheet.rst || exit 1; \
+	test -z "$$failed" || { echo "failed:$$failed, see $(DATASHEET_OUT)/BENCH.log"; exit 1; }
 
 corners: netlists layout
 	signoff run $(CONFIG) --only spec

@@ -25,8 +25,8 @@ xload vout 0 lctl sink_load
 * of the xhigh_po strings with VOUT above VIN.
 .control
 set num_threads=1
-save v(vout) v(vin)
+save v(vout) v(vin) v(lctl) v(rng)
 tran 20n 290u uic
-wrdata function.txt v(vout) v(vin)
+wrdata function.txt v(vout) v(vin) v(lctl) v(rng)
 .endc
 .end

@@ -268,13 +268,21 @@ LOADS = (('light', '50u'), ('full', '2m'))
 
 
 def bench_function(folder):
-    t, v, _ = read_output(f'{folder}/function.txt')
+    """Load edges start at 60 and 100 us in the 1.8 V range and at 200 and 240 us in the 2.8 V range;
+    the settled output of each range is read at 0.05 mA ahead of its first step."""
+    t, v, _ = read_output(f'{folder}/function.txt', 2)
     checks = ((55e-6, 1.8), (95e-6, 1.8), (135e-6, 1.8), (195e-6, 2.8), (235e-6, 2.8), (285e-6, 2.8))
     errors = []
     for at, nominal in checks:
         check_regulated(t, v, at - 4e-6, at, nominal)
         errors.append(error_pct(settled_value(t, v, at - 4e-6, at, 5e-3), nominal))
-    return {'err_max_pct': max(errors)}
+    out = {'err_max_pct': max(errors),
+           'vout_lo_v': settled_value(t, v, 51e-6, 55e-6, 5e-3),
+           'vout_hi_v': settled_value(t, v, 191e-6, 195e-6, 5e-3)}
+    for name, edge, stop in (('lo_up', 60e-6, 100e-6), ('lo_down', 100e-6, 140e-6),
+                             ('hi_up', 200e-6, 240e-6), ('hi_down', 240e-6, t[-1])):
+        out[f'dev_{name}_mv'] = 1e3 * deviation(t, v, edge - 4e-6, edge, stop)
+    return out
 
 
 def bench_dc(folder):
@@ -431,6 +439,16 @@ K_T = 1.380649e-23 * 300.15
 DIVIDER_UNIT_OHM = 10e3
 
 
+def divider_density(nominal):
+    """White noise density at VOUT (V/sqrt(Hz)) of the divider string.
+
+    The kit's xhigh_po bodies make no noise in ngspice, so the divider's thermal noise is taken as
+    4kT Rth at fb, carried to VOUT by 1/beta."""
+    beta = 1.2 / nominal
+    rth = 21 * DIVIDER_UNIT_OHM * beta * (1 - beta)
+    return math.sqrt(4 * K_T * rth) / beta
+
+
 def bench_noise(folder):
     out = {}
     bad = []
@@ -440,11 +458,7 @@ def bench_noise(folder):
         devices = _devices(f'{folder}/noise_{name}_devices.txt')
         bad += [k for k, x in devices.items() if not math.isfinite(x) or x < 0]
         total = rms_noise(f, density, 10, 1e5)
-        # The kit's xhigh_po bodies make no noise in ngspice, so the divider's
-        # thermal noise is added as 4kT Rth at fb, taken to VOUT by 1/beta.
-        beta = 1.2 / nominal
-        rth = 21 * DIVIDER_UNIT_OHM * beta * (1 - beta)
-        divider = math.sqrt(4 * K_T * rth * (1e5 - 10)) / beta
+        divider = divider_density(nominal) * math.sqrt(1e5 - 10)
         out[f'vn_{name}_uvrms'] = 1e6 * math.sqrt(total ** 2 + divider ** 2)
         out[f'div_est_{name}_uvrms'] = 1e6 * divider
     # Fully-on switches get negative thermal noise from the kit, which ngspice
@@ -571,6 +585,149 @@ def bench_ramps(folder):
             if key in figures:
                 label = f'{key}_{name}_{unit}' if unit else f'{key}_{name}'
                 out[label] = scale * figures[key]
+    return out
+
+
+# datasheet benches
+
+def density_at(freq, density, f):
+    """A noise density read at f, interpolated in log frequency and log density."""
+    if not freq[0] <= f <= freq[-1]:
+        raise MeasureError(f'{f:g} Hz is outside the sweep')
+    if np.any(density <= 0):
+        raise MeasureError('noise density not positive')
+    return float(10 ** np.interp(math.log10(f), np.log10(freq), np.log10(density)))
+
+
+def dropout_vin(t, vin, vout, nominal, band, start):
+    """VIN at which the output of a falling VIN ramp first leaves band (relative) below nominal after
+    start, interpolated between samples: the lowest VIN at which the output is still within band."""
+    after = t >= start
+    vin, vout = vin[after], vout[after]
+    floor = nominal * (1 - band)
+    below = np.nonzero(vout < floor)[0]
+    if vout.size < 2 or vin[-1] >= vin[0]:
+        raise MeasureError('no falling VIN ramp')
+    if below.size == 0:
+        raise MeasureError(f'still within {100 * band:g}% of {nominal:g} V at VIN {vin[-1]:.3f} V')
+    k = below[0]
+    if k == 0:
+        raise MeasureError(f'not within {100 * band:g}% of {nominal:g} V at the start of the ramp')
+    frac = (vout[k - 1] - floor) / (vout[k - 1] - vout[k])
+    return float(vin[k - 1] + frac * (vin[k] - vin[k - 1]))
+
+
+def drift_ppm(temps, volts, nominal):
+    """Box-method drift in ppm/C: the spread of the output over the temperatures, over nominal and
+    the temperature span."""
+    temps, volts = np.asarray(temps, float), np.asarray(volts, float)
+    if temps.size != volts.size or np.ptp(temps) <= 0 or not np.all(np.isfinite(volts)):
+        raise MeasureError('drift needs finite outputs at two or more temperatures')
+    return float(1e6 * np.ptp(volts) / nominal / np.ptp(temps))
+
+
+def startup_figures(t, vout, nominal, band=0.01):
+    """Time from the start of the run until VOUT stays within band of nominal, and the overshoot:
+    the peak over the settled output of the last 2 us."""
+    final = settled_value(t, vout, t[-1] - 2e-6, t[-1], 2e-3)
+    check_regulated(t, vout, t[-1] - 2e-6, t[-1], nominal)
+    return {'time': settle_time(t, vout, t[0], nominal, band),
+            'overshoot': float(vout.max() - final)}
+
+
+# regulation: settled points of the deck, VIN 3.1 and 3.6 V, 0.05 and 2 mA
+REGULATION_POINTS = (('3v1_light', 15e-6), ('3v6_light', 60e-6), ('3v6_full', 110e-6), ('3v1_full', 160e-6))
+LOAD_SPAN_MA = 1.95
+
+
+def bench_regulation(folder):
+    """Line regulation in mV/V and load regulation in mV/mA, from settled points 5 us long.
+
+    Load regulation is VOUT at 2 mA less VOUT at 0.05 mA over 1.95 mA, so an output that falls
+    with load gives a negative figure."""
+    out = {}
+    for name, _, nominal in RANGES:
+        path = f'{folder}/regulation_{name}.txt'
+        t, v, _ = read_output(path)
+        _, (_, vin) = read_real(path, 2)
+        vout, vsup = {}, {}
+        for point, end in REGULATION_POINTS:
+            check_regulated(t, v, end - 5e-6, end, nominal)
+            vout[point] = settled_value(t, v, end - 5e-6, end, 1e-3)
+            vsup[point] = settled_value(t, vin, end - 5e-6, end, 1e-3)
+            out[f'vout_{name}_{point}_v'] = vout[point]
+        for load in ('light', 'full'):
+            step = vsup[f'3v6_{load}'] - vsup[f'3v1_{load}']
+            if step < 0.4:
+                raise MeasureError(f'{path}: VIN moves by {step:.3f} V at {load} load, not 0.5 V')
+            out[f'line_{name}_{load}_mv_v'] = 1e3 * (vout[f'3v6_{load}'] - vout[f'3v1_{load}']) / step
+        for vdd in ('3v1', '3v6'):
+            out[f'load_{name}_{vdd}_mv_ma'] = 1e3 * (vout[f'{vdd}_full'] - vout[f'{vdd}_light']) / LOAD_SPAN_MA
+    return out
+
+
+def bench_dropout(folder):
+    """2.8 V range at 2 mA, VIN falling from 3.1 V from 10 us: the lowest VIN within 1% and 2%."""
+    path = f'{folder}/dropout.txt'
+    t, v, _ = read_output(path)
+    _, (_, vin) = read_real(path, 2)
+    check_regulated(t, v, 5e-6, 10e-6, 2.8)
+    out = {}
+    for band, label in ((0.01, '1pct'), (0.02, '2pct')):
+        low = dropout_vin(t, vin, v, 2.8, band, 10e-6)
+        out[f'vin_{label}_v'] = low
+        out[f'headroom_{label}_mv'] = 1e3 * (low - 2.8 * (1 - band))
+    return out
+
+
+# supply: load levels of the deck and the last 5 us of each
+SUPPLY_LEVELS = (('0ma', 0.0, 20e-6), ('0p05ma', 50e-6, 45e-6), ('0p5ma', 0.5e-3, 70e-6), ('1ma', 1e-3, 95e-6),
+                 ('2ma', 2e-3, 125e-6))
+
+
+def bench_supply(folder):
+    """Ground current: what VIN and VDDL deliver less what the load takes, at each load level."""
+    out = {}
+    for name, _, nominal in RANGES:
+        t, v, (ivin, ivddl, iload) = read_output(f'{folder}/supply_{name}.txt', 3)
+        ground = -(ivin + ivddl) - iload
+        for label, level, end in SUPPLY_LEVELS:
+            check_regulated(t, v, end - 5e-6, end, nominal)
+            taken = float(window(t, iload, end - 5e-6, end).mean())
+            if abs(taken - level) > 0.01 * level + 0.1e-6:
+                raise MeasureError(f'supply_{name}: load of {1e3 * taken:.4f} mA where the deck sets '
+                                   f'{1e3 * level:g} mA')
+            out[f'ground_{name}_{label}_ua'] = 1e6 * settled_value(t, ground, end - 5e-6, end, 0.5e-6)
+    return out
+
+
+PSRR_FREQUENCIES = (('1k', 1e3), ('10k', 1e4), ('100k', 1e5), ('1m', 1e6))
+
+
+def bench_psrr_bands(folder):
+    """PSRR of the psrr deck at 1 kHz to 1 MHz, both ranges."""
+    out = {}
+    for name, _, nominal in RANGES:
+        check_operating_point(f'{folder}/psrr_op_{name}.txt', nominal)
+        f, (vout, vin) = read_complex(f'{folder}/psrr_{name}.txt', 2)
+        for label, freq in PSRR_FREQUENCIES:
+            out[f'psrr_{name}_{label}_db'] = -20 * math.log10(abs(at_frequency(f, vout / vin, freq)))
+    return out
+
+
+NOISE_FREQUENCIES = (('100', 1e2), ('1k', 1e3), ('10k', 1e4), ('100k', 1e5), ('1m', 1e6))
+
+
+def bench_noise_density(folder):
+    """Output noise density in nV/sqrt(Hz), with the divider's estimate added."""
+    out = {}
+    for name, _, nominal in RANGES:
+        check_operating_point(f'{folder}/noise_density_op_{name}.txt', nominal)
+        f, (density,) = read_real(f'{folder}/noise_density_{name}.txt', 1)
+        divider = divider_density(nominal)
+        for label, freq in NOISE_FREQUENCIES:
+            total = math.hypot(density_at(f, density, freq), divider)
+            out[f'density_{name}_{label}_nv'] = 1e9 * total
     return out
 
 

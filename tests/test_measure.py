@@ -334,20 +334,57 @@ def test_iq_fails_when_not_regulating(tmp_path):
         measure.bench_iq(tmp_path)
 
 
+def function_wave(t, lo_up=0.04, lo_down=0.05, hi_up=0.03, hi_down=0.06):
+    """1.8 V until the range change at 140 us, then 2.8 V, with a decaying dip or bump at each load
+    edge of the deck: up at 60 and 200 us, down at 100 and 240 us."""
+    v = np.where(t < 140e-6, 1.8, 2.8)
+    for edge, size in ((60e-6, -lo_up), (100e-6, lo_down), (200e-6, -hi_up), (240e-6, hi_down)):
+        v = v + np.where(t > edge, size * np.exp(-np.clip(t - edge, 0, None) / 2e-6), 0)
+    return v
+
+
+def write_function(path, t, v):
+    load = np.interp(t, [0, 60e-6, 70e-6, 100e-6, 110e-6, 200e-6, 210e-6, 240e-6, 250e-6, 290e-6],
+                     [50e-6, 50e-6, 2e-3, 2e-3, 50e-6, 50e-6, 2e-3, 2e-3, 50e-6, 50e-6])
+    write_output(path, t, v, 3.3, load, np.where(t > 140e-6, 1.8, 0))
+
+
 def test_function_takes_the_worst_checkpoint(tmp_path):
     t = np.linspace(0, 290e-6, 29001)
     v = np.where(t < 140e-6, 1.8, 2.8)
     v = np.where((t > 80e-6) & (t < 96e-6), 1.8 * 1.015, v)
     v = np.where(t > 270e-6, 2.8 * 0.99, v)
-    write_output(tmp_path / 'function.txt', t, v)
+    write_function(tmp_path / 'function.txt', t, v)
     assert measure.bench_function(tmp_path)['err_max_pct'] == pytest.approx(1.5, rel=1e-3)
+
+
+def test_function_settled_outputs_and_step_deviations(tmp_path):
+    t = np.linspace(0, 290e-6, 29001)
+    v = function_wave(t) + np.where(t < 140e-6, 0.002, -0.003)
+    write_function(tmp_path / 'function.txt', t, v)
+    out = measure.bench_function(tmp_path)
+    assert out['vout_lo_v'] == pytest.approx(1.802, abs=1e-5)
+    assert out['vout_hi_v'] == pytest.approx(2.797, abs=1e-5)
+    for key, size in (('lo_up', 40), ('lo_down', 50), ('hi_up', 30), ('hi_down', 60)):
+        assert out[f'dev_{key}_mv'] == pytest.approx(size, rel=0.01)
+    # the same steps in the other order of size
+    write_function(tmp_path / 'function.txt', t, function_wave(t, 0.06, 0.03, 0.05, 0.04))
+    out = measure.bench_function(tmp_path)
+    assert [round(out[f'dev_{k}_mv']) for k in ('lo_up', 'lo_down', 'hi_up', 'hi_down')] == [60, 30, 50, 40]
 
 
 def test_function_fails_when_a_checkpoint_is_not_regulating(tmp_path):
     t = np.linspace(0, 290e-6, 29001)
     v = np.where(t < 140e-6, 1.8, 2.8)
-    write_output(tmp_path / 'function.txt', t, np.where(t > 270e-6, 2.8 * 0.96, v))
+    write_function(tmp_path / 'function.txt', t, np.where(t > 270e-6, 2.8 * 0.96, v))
     with pytest.raises(measure.MeasureError, match='not regulating'):
+        measure.bench_function(tmp_path)
+
+
+def test_function_fails_without_the_load_and_range_columns(tmp_path):
+    t = np.linspace(0, 290e-6, 29001)
+    write_output(tmp_path / 'function.txt', t, function_wave(t))
+    with pytest.raises(measure.MeasureError, match='columns'):
         measure.bench_function(tmp_path)
 
 
@@ -809,3 +846,191 @@ def test_ramps_bench_fails_on_a_missing_or_garbled_file(tmp_path):
     write(tmp_path / 'ramps_hi.txt', (t, vout, t, vin, t, source, t + 1e-9, ready))
     with pytest.raises(measure.MeasureError, match='scale'):
         measure.bench_ramps(tmp_path)
+
+
+# datasheet benches
+
+def regulation_wave(t, nominal, line_light, line_full, load_3v1):
+    """The deck's VIN (3.1 V, 3.6 V from 20 to 30 us, 3.1 V from 110 to 120 us) and load (2 mA from 60
+    to 70 us); VOUT moves by line (V/V) with VIN and by load_3v1 (V/mA) with load, at VIN 3.1 V."""
+    vin = np.interp(t, [0, 20e-6, 30e-6, 110e-6, 120e-6, 160e-6], [3.1, 3.1, 3.6, 3.6, 3.1, 3.1])
+    load = np.interp(t, [0, 60e-6, 70e-6, 160e-6], [0.05, 0.05, 2.0, 2.0])
+    full = (load - 0.05) / 1.95
+    line = line_light + (line_full - line_light) * full
+    return nominal + line * (vin - 3.1) + load_3v1 * (load - 0.05), vin
+
+
+def regulation_files(folder, lo, hi):
+    t = np.linspace(0, 160e-6, 3201)
+    for name, nominal, (line_light, line_full, load_3v1) in (('lo', 1.8, lo), ('hi', 2.8, hi)):
+        vout, vin = regulation_wave(t, nominal, line_light, line_full, load_3v1)
+        write_output(folder / f'regulation_{name}.txt', t, vout, vin)
+
+
+def test_regulation_known_answers_and_signs(tmp_path):
+    regulation_files(tmp_path, (-0.3e-3, 0.1e-3, 1e-3), (0.2e-3, -0.5e-3, -2e-3))
+    out = measure.bench_regulation(tmp_path)
+    assert out['line_lo_light_mv_v'] == pytest.approx(-0.3, rel=1e-3)
+    assert out['line_lo_full_mv_v'] == pytest.approx(0.1, rel=1e-3)
+    assert out['line_hi_light_mv_v'] == pytest.approx(0.2, rel=1e-3)
+    assert out['line_hi_full_mv_v'] == pytest.approx(-0.5, rel=1e-3)
+    assert out['load_lo_3v1_mv_ma'] == pytest.approx(1.0, rel=1e-3)
+    assert out['load_hi_3v1_mv_ma'] == pytest.approx(-2.0, rel=1e-3)
+    # at 3.6 V the load term adds the change of line regulation with load: (0.1 + 0.3) mV/V * 0.5 V
+    assert out['load_lo_3v6_mv_ma'] == pytest.approx(1.0 + 0.2 / 1.95, rel=1e-3)
+    assert out['vout_lo_3v1_light_v'] == pytest.approx(1.8, abs=1e-9)
+    assert out['vout_hi_3v1_full_v'] == pytest.approx(2.8 - 2e-3 * 1.95, abs=1e-9)
+
+
+def test_regulation_fails_without_a_vin_step_or_regulation(tmp_path):
+    regulation_files(tmp_path, (0, 0, 1e-3), (0, 0, 1e-3))
+    t, v, _ = measure.read_output(tmp_path / 'regulation_hi.txt')
+    write_output(tmp_path / 'regulation_hi.txt', t, v, 3.1)
+    with pytest.raises(measure.MeasureError, match='VIN moves'):
+        measure.bench_regulation(tmp_path)
+    write_output(tmp_path / 'regulation_hi.txt', t, np.full_like(t, 2.6), 3.1)
+    with pytest.raises(measure.MeasureError, match='not regulating'):
+        measure.bench_regulation(tmp_path)
+    (tmp_path / 'regulation_lo.txt').unlink()
+    with pytest.raises(measure.MeasureError, match='missing'):
+        measure.bench_regulation(tmp_path)
+
+
+def dropout_run(headroom, tail=0.0):
+    """VIN falls from 3.1 V at 10 us by 1 V/ms to 2.75 V, and VOUT is 2.8 V, or VIN less headroom."""
+    t = np.linspace(0, 360e-6, 7201)
+    vin = np.interp(t, [0, 10e-6, 360e-6], [3.1, 3.1, 2.75])
+    return t, np.minimum(2.8 + tail, vin - headroom), vin
+
+
+def test_dropout_known_answers(tmp_path):
+    for headroom in (0.115, 0.2):
+        t, vout, vin = dropout_run(headroom)
+        write_output(tmp_path / 'dropout.txt', t, vout, vin)
+        out = measure.bench_dropout(tmp_path)
+        assert out['vin_2pct_v'] == pytest.approx(2.744 + headroom, abs=1e-4)
+        assert out['vin_1pct_v'] == pytest.approx(2.772 + headroom, abs=1e-4)
+        assert out['headroom_2pct_mv'] == pytest.approx(1e3 * headroom, abs=0.1)
+
+
+def test_dropout_fails_without_leaving_the_band_or_a_falling_ramp(tmp_path):
+    t, vout, vin = dropout_run(0.115)
+    # VIN stops at 2.95 V, short of dropout
+    write_output(tmp_path / 'dropout.txt', t, np.full_like(t, 2.8), np.maximum(vin, 2.95))
+    with pytest.raises(measure.MeasureError, match='still within'):
+        measure.bench_dropout(tmp_path)
+    write_output(tmp_path / 'dropout.txt', t, vout, vin[::-1])
+    with pytest.raises(measure.MeasureError):
+        measure.bench_dropout(tmp_path)
+    with pytest.raises(measure.MeasureError, match='no falling'):
+        measure.dropout_vin(t, vin[::-1], vout, 2.8, 0.02, 10e-6)
+    # 1.5% low from the start: within 2%, never within 1%
+    t, vout, vin = dropout_run(0.115, tail=-0.042)
+    with pytest.raises(measure.MeasureError, match='at the start'):
+        measure.dropout_vin(t, vin, vout, 2.8, 0.01, 10e-6)
+
+
+def test_drift_box_method_in_either_order():
+    # 2.1 mV over 105 C at 2.8 V is 7.14 ppm/C
+    for temps, volts in (([-20, 27, 85], [2.8000, 2.8021, 2.8010]), ([85, -20, 27], [2.8010, 2.8000, 2.8021])):
+        assert measure.drift_ppm(temps, volts, 2.8) == pytest.approx(2.1e-3 / 2.8 / 105 * 1e6, rel=1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.drift_ppm([27], [2.8], 2.8)
+    with pytest.raises(measure.MeasureError):
+        measure.drift_ppm([-20, 85], [2.8, float('nan')], 2.8)
+
+
+def test_startup_time_and_overshoot():
+    t = np.linspace(0, 50e-6, 50001)
+    x = np.clip((t - 10e-6) / 1e-6, 0, None)
+    # rises from 10 us with a 1 us time constant, with 1.9 V held from 12 to 12.5 us
+    v = np.where((t >= 12e-6) & (t <= 12.5e-6), 1.9, 1.8 * (1 - np.exp(-x)))
+    out = measure.startup_figures(t, v, 1.8)
+    assert out['overshoot'] == pytest.approx(0.1, abs=1e-9)
+    assert out['time'] == pytest.approx(10e-6 + 1e-6 * math.log(100), abs=2e-9)
+    # settled 0.5 mV high: the overshoot is counted from the settled output
+    out = measure.startup_figures(t, v + 0.5e-3, 1.8)
+    assert out['overshoot'] == pytest.approx(0.1, abs=1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.startup_figures(t, 0.5 * v, 1.8)
+
+
+def supply_files(folder, ground_lo, ground_hi, load_scale=1.0):
+    t = np.linspace(0, 125e-6, 2501)
+    load = np.interp(t, [0, 20e-6, 25e-6, 45e-6, 50e-6, 70e-6, 75e-6, 95e-6, 100e-6, 125e-6],
+                     [0, 0, 50e-6, 50e-6, 0.5e-3, 0.5e-3, 1e-3, 1e-3, 2e-3, 2e-3])
+    for name, nominal, ground in (('lo', 1.8, ground_lo), ('hi', 2.8, ground_hi)):
+        # the ground current grows by the given amount per mA of load
+        ivin = -(ground[0] + ground[1] * load / 1e-3 + load)
+        write_output(folder / f'supply_{name}.txt', t, np.full_like(t, nominal), 3.3,
+                     ivin, np.full_like(t, -1e-9), load_scale * load)
+
+
+def test_supply_ground_current_at_each_load(tmp_path):
+    supply_files(tmp_path, (60e-6, 4.5e-6), (65e-6, 5e-6))
+    out = measure.bench_supply(tmp_path)
+    assert out['ground_lo_0ma_ua'] == pytest.approx(60.001, rel=1e-6)
+    assert out['ground_lo_2ma_ua'] == pytest.approx(69.001, rel=1e-6)
+    assert out['ground_hi_0p05ma_ua'] == pytest.approx(65.251, rel=1e-6)
+    assert out['ground_hi_1ma_ua'] == pytest.approx(70.001, rel=1e-6)
+
+
+def test_supply_fails_when_the_load_is_not_the_decks(tmp_path):
+    supply_files(tmp_path, (60e-6, 4.5e-6), (65e-6, 5e-6), load_scale=0.5)
+    with pytest.raises(measure.MeasureError, match='where the deck sets'):
+        measure.bench_supply(tmp_path)
+    supply_files(tmp_path, (60e-6, 4.5e-6), (65e-6, 5e-6))
+    t, v, (ivin, ivddl, iload) = measure.read_output(tmp_path / 'supply_hi.txt', 3)
+    write_output(tmp_path / 'supply_hi.txt', t, v, 3.3, ivin, ivddl)
+    with pytest.raises(measure.MeasureError, match='columns'):
+        measure.bench_supply(tmp_path)
+
+
+def psrr_files(folder, zero_lo, zero_hi):
+    """VOUT/VIN of 0.01 (40 dB) rising from a zero at the given frequency."""
+    f = np.logspace(2, 7, 101)
+    for name, nominal, zero in (('lo', 1.8, zero_lo), ('hi', 2.8, zero_hi)):
+        (folder / f'psrr_op_{name}.txt').write_text(f'v(vout) = {nominal}\nv(vin) = 3.3\n')
+        vout = 0.01 * (1 + 1j * f / zero)
+        write(folder / f'psrr_{name}.txt', (f, vout.real, vout.imag, f, np.ones_like(f), np.zeros_like(f)))
+
+
+def test_psrr_bands_known_answers(tmp_path):
+    psrr_files(tmp_path, 1e5, 1e4)
+    out = measure.bench_psrr_bands(tmp_path)
+    assert out['psrr_lo_1k_db'] == pytest.approx(40, abs=0.01)
+    assert out['psrr_lo_100k_db'] == pytest.approx(40 - 10 * math.log10(2), abs=0.01)
+    assert out['psrr_hi_100k_db'] == pytest.approx(40 - 10 * math.log10(101), abs=0.02)
+    assert out['psrr_hi_1m_db'] == pytest.approx(40 - 10 * math.log10(1 + 100 ** 2), abs=0.02)
+    (tmp_path / 'psrr_op_hi.txt').write_text('v(vout) = 3.4\nv(vin) = 3.3\n')
+    with pytest.raises(measure.MeasureError):
+        measure.bench_psrr_bands(tmp_path)
+
+
+def noise_density_files(folder, density):
+    f = np.logspace(1, 7, 121)
+    for name, nominal in (('lo', 1.8), ('hi', 2.8)):
+        (folder / f'noise_density_op_{name}.txt').write_text(f'v(vout) = {nominal}\nv(vin) = 3.3\n')
+        write(folder / f'noise_density_{name}.txt', (f, density(f)))
+
+
+def test_noise_density_adds_the_divider_and_follows_one_over_f(tmp_path):
+    noise_density_files(tmp_path, lambda f: 1e-6 / np.sqrt(f))
+    out = measure.bench_noise_density(tmp_path)
+    # 1.8 V range: 4kT Rth with Rth = 46.7 kohm, times 1/beta = 1.5, is 41.8 nV/sqrt(Hz)
+    divider = measure.divider_density(1.8)
+    assert 1e9 * divider == pytest.approx(41.8, rel=0.01)
+    assert out['density_lo_1k_nv'] == pytest.approx(1e9 * math.hypot(1e-6 / math.sqrt(1e3), divider), rel=1e-3)
+    assert out['density_lo_100_nv'] == pytest.approx(1e9 * math.hypot(1e-7, divider), rel=1e-3)
+    assert out['density_hi_1m_nv'] > 1e9 * measure.divider_density(2.8) * 0.999
+    assert measure.divider_density(2.8) > divider
+
+
+def test_noise_density_fails_on_a_zero_or_short_spectrum(tmp_path):
+    noise_density_files(tmp_path, lambda f: np.where(f > 1e5, 0, 1e-7))
+    with pytest.raises(measure.MeasureError, match='not positive'):
+        measure.bench_noise_density(tmp_path)
+    f = np.logspace(1, 5, 41)
+    write(tmp_path / 'noise_density_lo.txt', (f, np.full_like(f, 1e-7)))
+    with pytest.raises(measure.MeasureError, match='outside the sweep'):
+        measure.bench_noise_density(tmp_path)

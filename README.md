@@ -30,6 +30,8 @@ fast load edges and range changes without wind-up.
 
 Figures from `signoff run signoff/orr_dual_range_ldo.toml` (kind models) at tt, ss_cold and ff_hot and at the VIN, VDDL and temperature ends each row names. The core (ldo_ea, ldo_gain, ldo_comp, ldo_clamp) runs as its capacitance-extracted layout, and the outer leaves as schematic netlists with estimated wire loads on every net, so every figure below is on the extracted core. "Worst" is the worst value over those conditions, and "Where" the condition that gave it. The table is copied from that run's `spec/table.md`, where signoff's status reads "on the schematic" for rows that also involve the schematic leaves. No figure comes from the model yet. The drawn core itself is judged by `signoff run signoff/ldo_core.toml` (kind analog): DRC and LVS clean, 29,455 um2 and 2,075 fF of wiring, as doc/verification.rst records.
 
+For the figures a user of the IP looks for (line and load regulation, dropout, drift, supply current against load, PSRR and noise against frequency, start-up) with their minimum, typical and maximum, the source and run of each, the area and the curves, see the orr_dual_range_ldo datasheet, section Electrical characteristics, which `make datasheet` writes from the latest signoff run.
+
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
 | 1.8 V range: worst output error from 1.8 V, 0.05 to 2 mA | at most 2 | 0.40245 | % | ss_cold temp=85 vdd=3.6 | met on the schematic |
@@ -123,11 +125,19 @@ Figures from `signoff run signoff/orr_dual_range_ldo.toml` (kind models) at tt, 
 On a fresh machine with the tools listed below:
 
 ```
-make typ       # netlists the schematics, draws the core and runs the whole regulator at typical
+make typ       # netlists the schematics, draws the core, runs the whole regulator at typical and plots it
 make test      # unit tests of the measurements, then signoff run on both configurations
 make layout    # draws the core with Magic into build/layout/
 make extract   # DRC, LVS and extraction of the core, its own row, then the regulator at typical
+make datasheet # the datasheet benches at three corners, then the datasheet from them and the last signoff run
 ```
+
+`make typ` prints the worst settled error, the settled output of each range and the deviation of each
+load step, and draws VOUT and the load against time into `build/typ/function_tt.png`. `make datasheet`
+runs its benches (`benches/datasheet.toml`, about 3 minutes on 2 cores) and reads the sign-off figures
+from `build/signoff/orr_dual_range_ldo`, or from another run's folder given as `SIGNOFF_OUT`.
+`make model` will fit the SystemVerilog model from the block results and run it against the transistors;
+it is not built yet.
 
 `make corners` runs the specification rows at every corner. `make mc` runs the 40-run fixed-seed
 mismatch sets on the whole regulator (the yield row, the 1.8 V range under the yield conditions, the
@@ -141,8 +151,8 @@ gave. `make netlists` only netlists the xschem leaves into `build/netlist/`. `ma
 redraws the committed picture of the layout with KLayout's Python module ($PYTHON_EXE).
 
 The project needs the SKY130 kit (sky130A under PDK_ROOT) and these tools: xschem, ngspice, Magic, Python 3
-with NumPy and pytest, GNU make, and `signoff`, the sign-off command. `.ci/run` installs the Python packages
-and make, and stops with a message when another one is missing. `signoff` judges every row of the
+with NumPy, Matplotlib and pytest, GNU make, and `signoff`, the sign-off command. `.ci/run` installs the
+Python packages and make, and stops with a message when another one is missing. `signoff` judges every row of the
 specification from the benches here. Only its verdict SIGNOFF PASS is signed off. Today the verdict is
 SIGNOFF OPEN: what is not met or not built stands in `signoff/pending`, which `make test` prints.
 
