@@ -27,7 +27,10 @@ MC := benches/mc.toml
 MC_RUNS := yield:ss_cold yield_lo:ss_cold no_vddl:ss_cold,fs_cold,ss_low_passives fast_step:ss_cold \
 	loop:ff_hot,ss_cold
 
-.PHONY: netlists layout extract typ datasheet corners mc crossings ramps unit test pending
+CORNER ?= tt
+MODEL_FIT ?= $(SIGNOFF_OUT)/spec/model/tt/ldo_fit.txt
+
+.PHONY: netlists layout extract typ datasheet model model_test corners mc crossings ramps unit test pending
 
 netlists: $(NETLISTS) build/netlist/ldo_core.spice
 
@@ -58,7 +61,7 @@ extract: netlists layout
 	signoff run $(CORE_CONFIG)
 	@python3 -c "import json; f = json.load(open('build/signoff/ldo_core/report.json'))['figures']; \
 		print('ldo_core: %.0f um2, wiring %.0f fF' % (f['ldo_core.area_um2'], f['ldo_core.wiring_fF']))"
-	signoff sim $(CONFIG) function --corner tt
+	signoff sim $(CONFIG) function --corner tt --out build/extract
 
 # committed plot of the drawn core, made by layout/plot.py
 doc/ldo_core_layout.png: layout/plot.py $(LAYOUT)
@@ -83,6 +86,15 @@ datasheet: netlists layout
 	python3 doc/datasheet.py --signoff $(SIGNOFF_OUT) --core-report $(CORE_REPORT) --benches $(DATASHEET_OUT) \
 		--netlists build/netlist --out doc/datasheet.rst || exit 1; \
 	test -z "$$failed" || { echo "failed:$$failed, see $(DATASHEET_OUT)/BENCH.log"; exit 1; }
+
+# The model fitted at one corner from block runs, then run in Icarus Verilog and Verilator against the
+# transistors. The fit file lands in build/model/spec/model/$(CORNER)/ldo_fit.txt.
+model: netlists layout
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model
+
+# the model's own testbench and its power-up test, on the typical fit of the latest signoff run
+model_test:
+	tests/model/run.sh $(MODEL_FIT) build/model_test
 
 corners: netlists layout
 	signoff run $(CONFIG) --only spec
@@ -125,3 +137,4 @@ pending:
 test: unit netlists layout pending
 	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
+	$(MAKE) model_test

@@ -282,3 +282,30 @@ at the three corners moved by at most 0.05 degrees (make crossings and signoff s
 the schematic core). On the extracted core the same transient op ended with VOUT at 0 V at ff_hot,
 -20 C, 3.6 V in the 2.8 V range at 2 mA, a corner that CI runs, so both benches are back on the nodesets.
 The false state at fs_cold and ss_low_passives stands on the pending list with the crossings.
+
+Model: Cm1's return taken as linear
+-----------------------------------
+The first cut of the SystemVerilog model returned Cm1's current to v1 through a linear buffer with one
+pole. Its load steps agreed with the transistors within 6%, but the 2.8 to 1.8 V range change at 0.05 mA
+settled in 4.9 us against 6.3 us (22%, limit 20%) and showed none of the transistors' dip to 1.71 V. While
+VOUT falls fast, the transistors' mirror can only give up the current of the VREF-side input device, and
+while it rises the buffer can only pass its bias, so the buffer's input node moves and holds the rest of
+the charge back. The model now clips the returned current to both limits and keeps the held charge, which
+the buffer bench measures (10 uA up, 1.5 uA down at tt, 0.05 mA).
+
+Model: held charge without a limit
+----------------------------------
+With every bit of held charge kept, the model returned it at 1.5 uA for 2 to 3 us after the change, and
+the 2 mA change settled in 7.3 us against 3.9 us. In the transistors the buffer's input stops near 0.1 V,
+so it holds at most about 3.7 pC. The model now caps the held charge at what the buffer bench returns after
+a 1.5 V fall of VOUT. The fall limit is also no longer the resting current alone: it follows the VREF-side
+device, which carries half the tail at balance and all of it with fb high, and the tail follows the load.
+With the resting current as a fixed limit, the 2 mA change dipped to 1.59 V in the model, where the
+transistors stay at 1.80 V.
+
+Model: run time in Icarus Verilog
+---------------------------------
+With a 0.25 ns step and tables searched by bisection, one 440 us case took 200 s in Icarus Verilog and 2 s
+in Verilator. The fit now resamples every table onto a uniform grid, so a lookup is one division, and the
+step is 1 ns. On the first cut, at tt, steps of 0.25 to 2 ns moved no figure by more than 0.5%, and the
+model_time_step row holds every corner's figures at half the step.

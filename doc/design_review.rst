@@ -125,10 +125,12 @@ row or run that covers it. Rows are named as in ``signoff/orr_dual_range_ldo.tom
      - A model defined only by small-signal parameters pulls VOUT from 2.8 to 1.8 V in about 1 us, where
        the transistors take about 7 us (no sink in the pass device, deglitch, tail limit).
      - serious
-     - The model is not built yet. Its description carries the tail-current limit and the
-       load-following tail, the output window of ldo_clamp, the source-only pass current, the deglitch time, the VIN-ready hold and the VDDL default, and its range-change times in
-       both directions are to be compared with the transistors.
-     - listed on the pending list until the model exists.
+     - The model takes the first stage with its load-following tail and output window, the second
+       stage and the pass device, which only sources, as tables from block runs. It carries the
+       buffer's current limits, the deglitch time, the VIN-ready hold and the VDDL default, and its
+       range changes in both directions are compared with the transistors.
+     - rows model_range_up_light, model_range_up_full, model_range_down_light,
+       model_range_down_full and model_release (model bench, every corner).
 
 Review of the first cut
 -----------------------

@@ -126,9 +126,10 @@ On a fresh machine with the tools listed below:
 
 ```
 make typ       # netlists the schematics, draws the core, runs the whole regulator at typical and plots it
-make test      # unit tests of the measurements, then signoff run on both configurations
+make test      # unit tests, signoff run on both configurations, then the model's own testbenches
 make layout    # draws the core with Magic into build/layout/
 make extract   # DRC, LVS and extraction of the core, its own row, then the regulator at typical
+make model     # fits the SystemVerilog model at CORNER (tt by default) and runs it against the transistors
 make datasheet # the datasheet benches at three corners, then the datasheet from them and the last signoff run
 ```
 
@@ -136,8 +137,11 @@ make datasheet # the datasheet benches at three corners, then the datasheet from
 load step, and draws VOUT and the load against time into `build/typ/function_tt.png`. `make datasheet`
 runs its benches (`benches/datasheet.toml`, about 3 minutes on 2 cores) and reads the sign-off figures
 from `build/signoff/orr_dual_range_ldo`, or from another run's folder given as `SIGNOFF_OUT`.
-`make model` will fit the SystemVerilog model from the block results and run it against the transistors;
-it is not built yet.
+`make model` runs the bench `model` of the sign-off configuration at one corner (`make model CORNER=ss_cold`):
+block runs of the extracted core and the schematic leaves in ngspice, the fit, the model's load steps, range
+changes and power-up in Icarus Verilog and in Verilator, and the same cases on the whole regulator in
+ngspice. It prints the model's figures beside the transistors' and leaves the fit file in
+`build/model/spec/model/CORNER/ldo_fit.txt`. It takes about 3 minutes on 3 cores.
 
 `make corners` runs the specification rows at every corner. `make mc` runs the 40-run fixed-seed
 mismatch sets on the whole regulator (the yield row, the 1.8 V range under the yield conditions, the
@@ -155,6 +159,26 @@ with NumPy, Matplotlib and pytest, GNU make, and `signoff`, the sign-off command
 Python packages and make, and stops with a message when another one is missing. `signoff` judges every row of the
 specification from the benches here. Only its verdict SIGNOFF PASS is signed off. Today the verdict is
 SIGNOFF OPEN: what is not met or not built stands in `signoff/pending`, which `make test` prints.
+
+## SystemVerilog model
+
+`model/orr_dual_range_ldo.sv` is a timed real-number model for the sensor chip's top-level simulations,
+in Icarus Verilog (`-g2012`) and Verilator (`--timing`). Its ports are those of the IP, with the load
+current as one more input:
+
+| Port | Type | Unit | Function |
+|---|---|---|---|
+| VIN, VDDL, VREF | input real | V | supplies and reference |
+| RANGE | input logic | | 0, z or x selects 1.8 V, 1 selects 2.8 V |
+| ILOAD | input real | A | current that the load draws from VOUT |
+| VOUT | output real | V | output |
+
+It reads a fit file made by `make model` at the corner wanted, named by the parameter FIT or by
+`+ldo_fit=PATH`. Every state advances on a fixed 1 ns step (parameter STEP_NS, or `+ldo_step_ns=`), so
+it is meant for runs of microseconds to milliseconds. The model starts with VOUT at 0 V and comes up
+through its VIN-ready hold, like the regulator. Its rows in the results table hold it to the transistors
+at every corner: load-step deviation, range-change settling in both directions at both load ends, and
+the VIN at which the hold lets go.
 
 ## Ports
 
@@ -174,7 +198,8 @@ SIGNOFF OPEN: what is not met or not built stands in `signoff/pending`, which `m
 | `xschem/` | leaf cells, one block a file |
 | `netlist/` | `ldo_core.spice` (amplifier, second stage, compensation and output window) and the whole IP |
 | `layout/` | `ldo_core.tcl`, the Magic script that draws the core, and `plot.py`, which renders doc/ldo_core_layout.png |
-| `benches/` | ngspice decks, one per group of rows, `measure.py`, which turns their output into figures, block benches in `blocks/` and the crossings and ramps configurations |
+| `benches/` | ngspice decks, one per group of rows, `measure.py`, which turns their output into figures, block benches in `blocks/`, the model's block and comparison decks in `model/`, the datasheet's in `datasheet/`, and the crossings, ramps and datasheet configurations |
 | `signoff/` | the sign-off configurations (the regulator, and the drawn core alone), the locked limits and the pending list |
-| `tests/` | unit tests of the measurements and the planted faults |
+| `model/` | the SystemVerilog model, `fit.py`, which fits it and runs it against the transistors, and its comparison bench |
+| `tests/` | unit tests of the measurements and of the fit, the model's testbenches in `model/`, and the planted faults |
 | `doc/` | design review, design notes, verification records and the picture of the core's layout |
