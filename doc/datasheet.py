@@ -208,7 +208,10 @@ class Signoff:
 
     def source(self, name):
         """Which netlists a row's figure comes from."""
-        if name == 'model_agreement' or name.startswith('model_'):
+        # model rows compare the model with the whole regulator, or judge the model's own fit
+        if name == 'model_agreement' or name.startswith('model_range') or name == 'model_release':
+            return f'model against {WHOLE}'
+        if name.startswith('model_'):
             return 'model'
         row = self.rows.get(name, {})
         if 'cell' not in row:
@@ -775,6 +778,32 @@ CONDITIONS = [
 ]
 
 
+def plot_model(signoff_dir, out):
+    """The model's cases against the transistors' at tt, from the model bench's own run folder."""
+    folder = os.path.join(signoff_dir, 'spec', 'model', 'tt')
+    paths = {name: os.path.join(folder, name) for name in
+             ('icarus/load_step_lo.txt', 'tr_load_step_lo.txt', 'icarus/range_light.txt', 'tr_range_light.txt')}
+    if not all(os.path.isfile(p) for p in paths.values()):
+        return None
+    figure, axes = new_figure(1, 2)
+    for axis, (model, transistors, title) in zip(axes, (
+            ('icarus/load_step_lo.txt', 'tr_load_step_lo.txt', '1.8 V range: 0.05 to 2 mA and back, 10 us edges'),
+            ('icarus/range_light.txt', 'tr_range_light.txt', 'range changes at 0.05 mA'))):
+        data = np.loadtxt(paths[transistors], ndmin=2)
+        axis.plot(1e6 * data[:, 0], data[:, 1], label='transistors', color='tab:gray', linewidth=2.0)
+        data = np.loadtxt(paths[model], ndmin=2)
+        axis.plot(1e6 * data[:, 0], data[:, 1], label='model', color='tab:red')
+        axis.set_title(title)
+        axis.set_xlabel('time, us')
+        axis.grid(alpha=0.3)
+        axis.legend(loc='best')
+    axes[0].set_ylabel('VOUT, V')
+    save(figure, out, [folder], 'the signoff run')
+    return ('The SystemVerilog model in Icarus Verilog against the whole regulator in ngspice, at tt (model bench '
+            'of the sign-off run): the load steps in the 1.8 V range and the range changes at 0.05 mA, up at '
+            '10 us and down at 40 us.')
+
+
 def build(args):
     rows, corners, benches = load_config(CONFIG)
     signoff = Signoff(args.signoff, rows, corners, benches)
@@ -797,7 +826,8 @@ def build(args):
                        ('noise', lambda p: plot_noise(bench['noise_density'], p)),
                        ('powerup', lambda p: plot_powerup(signoff, p)),
                        ('dropout', lambda p: plot_dropout(bench['dropout'], p)),
-                       ('supply', lambda p: plot_supply(bench['supply'], p))):
+                       ('supply', lambda p: plot_supply(bench['supply'], p)),
+                       ('model', lambda p: plot_model(args.signoff, p))):
         png = f'datasheet_{name}.png'
         caption = make(os.path.join(out_dir, png))
         curves.append((png, caption))

@@ -1416,3 +1416,87 @@ costs nothing but the time in dropout.
      - 2.857 V, 2.859 V
      - 2.791 V, 2.769 V
      - 2.812 V, 2.823 V
+
+SystemVerilog model
+-------------------
+
+The model (model/orr_dual_range_ldo.sv) is fitted and judged by the command bench ``model``, which
+``signoff run`` starts once per corner. In the corner's own folder it runs the block decks of
+benches/model on the extracted core and the schematic leaves, writes ``ldo_fit.txt``, runs the model's
+five cases in Icarus Verilog and in Verilator (and in Verilator again at half the time step), and runs
+the same cases on the whole regulator in ngspice. The figures below are from ``signoff run
+signoff/orr_dual_range_ldo.toml`` of 2026-12-23 on commit 3a6469f, in build/signoff/orr_dual_range_ldo.
+
+.. list-table:: Model against the transistors
+   :header-rows: 1
+
+   * - Figure
+     - tt model / transistors
+     - ss_cold model / transistors
+     - ff_hot model / transistors
+   * - load step 0.05 to 2 mA, 1.8 V range (mV)
+     - 30.58 / 30.70
+     - 30.38 / 30.33
+     - 31.13 / 31.44
+   * - load step 2 to 0.05 mA, 1.8 V range (mV)
+     - 36.09 / 36.15
+     - 37.51 / 37.43
+     - 34.11 / 34.34
+   * - load step 0.05 to 2 mA, 2.8 V range (mV)
+     - 25.13 / 25.97
+     - 25.68 / 26.45
+     - 24.78 / 25.94
+   * - load step 2 to 0.05 mA, 2.8 V range (mV)
+     - 29.42 / 31.34
+     - 32.16 / 34.23
+     - 26.06 / 27.87
+   * - range change up, 0.05 mA (us to 1%)
+     - 3.92 / 4.40
+     - 4.80 / 5.42
+     - 3.10 / 3.40
+   * - range change up, 2 mA (us)
+     - 3.86 / 3.99
+     - 4.78 / 5.02
+     - 3.14 / 3.18
+   * - range change down, 0.05 mA (us)
+     - 6.26 / 6.28
+     - 7.96 / 8.63
+     - 4.60 / 4.43
+   * - range change down, 2 mA (us)
+     - 3.86 / 3.89
+     - 4.98 / 4.80
+     - 3.04 / 3.10
+   * - VIN at which the hold lets go (V)
+     - 2.861 / 2.870
+     - 2.861 / 2.870
+     - 2.862 / 2.870
+
+The worst load-step disagreement (model_agreement) is 6.5% at ff_hot, and the worst range change 11.4%
+(the upward change at 0.05 mA, ss_cold), where the model settles sooner than the transistors at every
+corner. Icarus Verilog and Verilator gave identical figures, and half the time step moved
+none by more than 0.02%. The first-stage tail that the fit finds at 0.05 mA is 2.31, 2.97 and 3.92 uA at
+ss_cold, tt and ff_hot (row model_tail, 2 to 5 uA). The planted fault ea_tail_width, a tail device of
+W=1 in place of W=5, brings it to 1.45 uA at tt (signoff sim of the patched copy), and the same run's
+fault check caught it. On that copy the model still agreed with the transistors (6.0% on the load steps),
+so it is the fitted term, not the comparison, that shows the slip.
+
+The testbenches of tests/model (``make model_test``, part of ``make test``) ran on the tt fit of the same
+run: tb_model passed its 97 checks in Icarus Verilog and in Verilator, and tb_powerup_x found no unknown
+state and no non-finite value in Icarus Verilog. Verilator reads x and z as 0, so the checks of an open or
+unknown RANGE have force only in Icarus Verilog. tests/model/slips.sh applies four slips to a copy of the
+model (deglitch bypassed, z on RANGE read as 1, the hold thresholds swapped, the divider ratios swapped),
+and tb_model failed on each when it was run by hand. It is not part of CI.
+
+Known differences
+~~~~~~~~~~~~~~~~~
+
+Cases outside the comparison show where the model departs from the transistors. These were run by hand
+at tt with the tt fit:
+
+- Power-up in the 2.8 V range at 2 mA on a 10 us VIN ramp peaks at 2.919 V in the model and at 2.801 V on
+  the transistors. Both bounce once before they settle: after its first rise the transistors' VOUT falls
+  back to 0.80 V and the model's to 0.95 V, and both settle by 15 us.
+- The pass device only sources in the model, and the drain diode to VIN is not modelled, so VOUT above
+  VIN decays only through the load and the divider.
+- Below the hold's lower threshold (2.73 V at tt) the model, like the regulator, turns the output off, so a
+  short VIN dip to 2 V empties VOUT at 2 mA in either range.

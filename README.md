@@ -28,7 +28,7 @@ fast load edges and range changes without wind-up.
 
 ## Results
 
-Figures from `signoff run signoff/orr_dual_range_ldo.toml` (kind models) at tt, ss_cold and ff_hot and at the VIN, VDDL and temperature ends each row names. The core (ldo_ea, ldo_gain, ldo_comp, ldo_clamp) runs as its capacitance-extracted layout, and the outer leaves as schematic netlists with estimated wire loads on every net, so every figure below is on the extracted core. "Worst" is the worst value over those conditions, and "Where" the condition that gave it. The table is copied from that run's `spec/table.md`, where signoff's status reads "on the schematic" for rows that also involve the schematic leaves. No figure comes from the model yet. The drawn core itself is judged by `signoff run signoff/ldo_core.toml` (kind analog): DRC and LVS clean, 29,455 um2 and 2,075 fF of wiring, as doc/verification.rst records.
+Figures from `signoff run signoff/orr_dual_range_ldo.toml` (kind models) at tt, ss_cold and ff_hot and at the VIN, VDDL and temperature ends each row names. The core (ldo_ea, ldo_gain, ldo_comp, ldo_clamp) runs as its capacitance-extracted layout, and the outer leaves as schematic netlists with estimated wire loads on every net, so every figure below is on the extracted core. "Worst" is the worst value over those conditions, and "Where" the condition that gave it. The table is copied from that run's `spec/table.md`, where signoff's status reads "on the schematic" for rows that also involve the schematic leaves. The rows that begin "model" and the load-step row of the SystemVerilog model compare the model with the transistors at each corner. The drawn core itself is judged by `signoff run signoff/ldo_core.toml` (kind analog): DRC and LVS clean, 29,455 um2 and 2,075 fF of wiring, as the Verification document records in its section Drawn core.
 
 For the figures a user of the IP looks for (line and load regulation, dropout, drift, supply current against load, PSRR and noise against frequency, start-up) with their minimum, typical and maximum, the source and run of each, the area and the curves, see the orr_dual_range_ldo datasheet, section Electrical characteristics, which `make datasheet` writes from the latest signoff run.
 
@@ -56,7 +56,7 @@ For the figures a user of the IP looks for (line and load regulation, dropout, d
 | whole regulator at typical: worst settled error through load steps in both ranges and a range change | at most 2 | 0.098353 | % | tt | met on the schematic |
 | power-up from a VIN ramp with its self-biased bias: output error at the end, 1.8 V range | at most 2 | 0.18417 | % | ff_hot temp=85 | met on the schematic |
 | power-up from a VIN ramp with its self-biased bias: output error at the end, 2.8 V range | at most 2 | 0.1993 | % | ff_hot temp=85 | met on the schematic |
-| load-step deviation of the SystemVerilog model against the transistors, worst of the four steps | at most 20 |  | % |  | not measured |
+| load-step deviation of the SystemVerilog model against the transistors, worst of the four steps | at most 20 | 6.5066 | % | ff_hot | met on the schematic |
 | PSRR at 1 MHz, 2 mA, 1.8 V range | at least 20 | 5.7207 | dB | ff_hot | missed on the schematic (stretch) |
 | PSRR at 1 MHz, 2 mA, 2.8 V range | at least 20 | 2.8417 | dB | ss_cold | missed on the schematic (stretch) |
 | output noise from .noise, 10 Hz to 100 kHz, 2 mA, 1.8 V range, noiseless reference | at most 100 | 88.608 | uVrms | ff_hot | met on the schematic (stretch) |
@@ -119,6 +119,14 @@ For the figures a user of the IP looks for (line and load regulation, dropout, d
 | 2.8 V range, 2 mA: kick ratio of 5 mismatch runs | at most 0.2 | 0.16629 |  | ss_cold temp=-20 vdd=3.6 sample 1 | met on the schematic |
 | 1.8 V range: lowest output, 0.05 to 2 mA in 1 us, 5 mismatch runs | at least 1.62 | 1.6115 | V | ss_cold temp=85 sample 3 | missed on the schematic |
 | 1.8 V range: highest output, 2 to 0.05 mA in 1 us, 5 mismatch runs | at most 1.98 | 1.944 | V | ss_cold temp=85 sample 2 | met on the schematic |
+| model against the transistors: time to settle within 1% after a 1.8 to 2.8 V range change at 0.05 mA | at most 20 | 11.378 | % | ss_cold | met on the schematic |
+| model against the transistors: time to settle within 1% after a 1.8 to 2.8 V range change at 2 mA | at most 20 | 4.8373 | % | ss_cold | met on the schematic |
+| model against the transistors: time to settle within 1% after a 2.8 to 1.8 V range change at 0.05 mA | at most 20 | 7.7872 | % | ss_cold | met on the schematic |
+| model against the transistors: time to settle within 1% after a 2.8 to 1.8 V range change at 2 mA | at most 20 | 3.7346 | % | ss_cold | met on the schematic |
+| model against the transistors: VIN at which the VIN-ready hold lets go, VIN ramped up in 100 us | at most 2 | 0.31295 | % | ss_cold | met on the schematic |
+| model in Verilator against the model in Icarus Verilog: worst difference of the figures above | at most 2 | 0 | % | tt | met on the schematic |
+| model at half its time step against the model: worst difference of the figures above | at most 2 | 0.019735 | % | ff_hot | met on the schematic |
+| first-stage tail at 0.05 mA in the 1.8 V range as the model fits it: 2.5 bias units of 0.7 to 1.5 uA, and the load-following part | at least 2, at most 5 | 2.3096 | uA | ss_cold | met on the schematic |
 
 ## Using it
 
@@ -178,7 +186,8 @@ It reads a fit file made by `make model` at the corner wanted, named by the para
 it is meant for runs of microseconds to milliseconds. The model starts with VOUT at 0 V and comes up
 through its VIN-ready hold, like the regulator. Its rows in the results table hold it to the transistors
 at every corner: load-step deviation, range-change settling in both directions at both load ends, and
-the VIN at which the hold lets go.
+the VIN at which the hold lets go. The Verification document, section SystemVerilog model, gives the
+figures and the cases where the model departs from the transistors.
 
 ## Ports
 
@@ -202,4 +211,4 @@ the VIN at which the hold lets go.
 | `signoff/` | the sign-off configurations (the regulator, and the drawn core alone), the locked limits and the pending list |
 | `model/` | the SystemVerilog model, `fit.py`, which fits it and runs it against the transistors, and its comparison bench |
 | `tests/` | unit tests of the measurements and of the fit, the model's testbenches in `model/`, and the planted faults |
-| `doc/` | design review, design notes, verification records and the picture of the core's layout |
+| `doc/` | design review, design notes, verification records, the datasheet with its generator `datasheet.py` and its plots, and the picture of the core's layout |
