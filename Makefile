@@ -5,7 +5,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 LYP := $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/$(PDK).lyp
 PYTHON_EXE ?= python3
 CONFIG := signoff/orr_dual_range_ldo.toml
-CELLS := ldo_bias ldo_ea ldo_gain ldo_comp ldo_clamp ldo_pass ldo_divider ldo_level_shifter ldo_cout
+CELLS := ldo_bias ldo_ea ldo_gain ldo_comp ldo_clamp ldo_fast ldo_pass ldo_divider ldo_level_shifter ldo_cout
 CORE_CONFIG := signoff/ldo_core.toml
 LAYOUT := build/layout/ldo_core.mag
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
@@ -34,9 +34,9 @@ MODEL_FIT ?= $(SIGNOFF_OUT)/spec/model/tt/ldo_fit.txt
 
 netlists: $(NETLISTS) build/netlist/ldo_core.spice
 
-# the drawn core's schematic for LVS and for runs with --schematic: its level and its four leaves
+# the drawn core's schematic for LVS and for runs with --schematic: its level and its five leaves
 build/netlist/ldo_core.spice: netlist/ldo_core.spice build/netlist/ldo_ea.spice build/netlist/ldo_gain.spice \
-		build/netlist/ldo_comp.spice build/netlist/ldo_clamp.spice
+		build/netlist/ldo_comp.spice build/netlist/ldo_clamp.spice build/netlist/ldo_fast.spice
 	cat $^ > $@
 
 # xschem can exit without a netlist when HOME has no .xschem

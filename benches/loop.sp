@@ -33,11 +33,13 @@ xdut vin vddl 0 vref rng vout ldo_open
 .nodeset v(xdut.fbc)=1.2
 
 * 1 uA, 20 ns kick on top of the load
-vload lctl 0 pwl(0 {iload} 20u {iload} 20.001u {iload+1u} 20.021u {iload+1u} 20.022u {iload})
+vload lctl 0 pwl(0 {iload} 5u {iload} 5.001u {iload+1u} 5.021u {iload+1u} 5.022u {iload})
 xload vout 0 lctl sink_load
 
 * The outer local loop (VOUT, Cm1, buffer, mirror, v1, Cm2, pass device) has an unstable open-loop
-* pole pair at some corners, so no margin is read on it. The kick judges it in closed loop.
+* pole pair at some corners, so no margin is read on it. The kick judges it in closed loop, where
+* VOUT shows mostly the charge step on 400 pF and the ring of the fast pair shows at v2 and v1. The
+* 2 ns step keeps about 40 points in a cycle of that 10 to 15 MHz ring.
 .control
 set num_threads=1
 foreach r 0 1
@@ -55,8 +57,8 @@ foreach r 0 1
     ac dec 20 1m 100meg
     wrdata loop_main_i_{$r}_{$il}.txt i(v.xdut.vmain)
     alter i.xdut.imain ac = 0
-    tran 10n 40u
-    wrdata loop_kick_{$r}_{$il}.txt v(vout) v(vin)
+    tran 2n 25u
+    wrdata loop_kick_{$r}_{$il}.txt v(vout) v(vin) v(xdut.v1) v(xdut.v2)
   end
 end
 .endc

@@ -246,6 +246,93 @@ def margins(freq, loop):
     return float(min(pms)), float(gm), float(fc)
 
 
+# ring after a kick
+
+RING_ORDER = 8
+RING_SHARE = 0.1
+RING_MISFIT = 0.02
+
+
+def _poles(y, step, order):
+    """Poles (1/s) of the modes in evenly sampled y, by the matrix pencil method."""
+    depth = len(y) // 3
+    hankel = np.lib.stride_tricks.sliding_window_view(y, depth + 1)
+    _, s, vh = np.linalg.svd(hankel, full_matrices=False)
+    keep = max(1, min(order, int(np.sum(s > 1e-4 * s[0]))))
+    basis = vh[:keep].T
+    z = np.linalg.eigvals(np.linalg.pinv(basis[:-1]) @ basis[1:])
+    # a negative real root is an alias at the sampling limit, not a mode
+    z = z[(np.abs(z) > 0) & ~((z.real < 0) & (z.imag == 0))]
+    return np.log(z.astype(complex)) / step
+
+
+def _mode_columns(tau, poles):
+    columns = []
+    for p in poles:
+        if p.imag < 0:
+            continue
+        e = np.exp(p.real * tau)
+        columns += [e * np.cos(p.imag * tau), e * np.sin(p.imag * tau)] if p.imag > 0 else [e]
+    return columns
+
+
+def _ring_misfit(tau, y, pair, others):
+    """Sum of squared residuals of the least-squares fit of a damped sinusoid with the pole pair,
+    on a trend of a constant and the other modes, and the sinusoid's part of that fit."""
+    basis = np.column_stack(_mode_columns(tau, [pair]) + [np.ones_like(tau)] + _mode_columns(tau, others))
+    c, *_ = np.linalg.lstsq(basis, y, rcond=None)
+    r = y - basis @ c
+    return float(r @ r), basis[:, :2] @ c[:2]
+
+
+def ring_damping(t, v, start, stop, step=2e-9):
+    """Damping ratio and frequency (Hz) of the least damped ring of v over [start, stop].
+
+    The modes come from a matrix pencil of v sampled every step. Each pole pair between one cycle
+    in the window and a quarter of the sampling rate whose sinusoid reaches a tenth of the largest
+    excursion is a ring. The least damped ring is then fitted by least squares as a damped sinusoid
+    on a trend made of the other modes. A response with no ring, or a fit that misses by more than
+    2% of the excursion (rms), fails."""
+    tau = np.arange(0, stop - start, step)
+    if tau.size < 50 or t[0] > start or t[-1] < stop:
+        raise MeasureError(f'no samples between {start:g} and {stop:g} s')
+    y = np.interp(start + tau, t, v)
+    if not np.all(np.isfinite(y)):
+        raise MeasureError('ring fit: samples not finite')
+    y = y - y[-1]
+    excursion = float(np.max(np.abs(y)))
+    if excursion == 0:
+        raise MeasureError('ring fit: no response')
+    y = y / excursion
+
+    poles = _poles(y, step, RING_ORDER)
+    rings = []
+    for k, p in enumerate(poles):
+        if not 1 / (stop - start) <= p.imag / (2 * math.pi) <= 1 / (4 * step):
+            continue
+        others = [q for j, q in enumerate(poles) if j != k and q != p.conjugate()]
+        if np.max(np.abs(_ring_misfit(tau, y, p, others)[1])) >= RING_SHARE:
+            rings.append((-p.real / abs(p), abs(p), others))
+    if not rings:
+        raise MeasureError('no ring to fit')
+    zeta, wn, others = min(rings, key=lambda ring: ring[0])
+
+    def misfit(zeta, wn):
+        return _ring_misfit(tau, y, complex(-zeta * wn, wn * math.sqrt(1 - zeta ** 2)), others)[0]
+
+    # refine the ring's pole pair on a shrinking grid, the other modes held
+    span = 0.1
+    for _ in range(16):
+        grid = [(z, w) for z in zeta + span * np.linspace(-1, 1, 5) if -1 < z < 1
+                for w in wn * (1 + span * np.linspace(-1, 1, 5))]
+        zeta, wn = min(grid, key=lambda g: misfit(*g))
+        span /= 2
+    rms = math.sqrt(misfit(zeta, wn) / tau.size)
+    if rms > RING_MISFIT:
+        raise MeasureError(f'poor fit of the ring ({100 * rms:.1f}% of the excursion rms)')
+    return float(zeta), float(wn * math.sqrt(1 - zeta ** 2) / (2 * math.pi))
+
+
 def at_frequency(freq, values, f):
     if not freq[0] <= f <= freq[-1]:
         raise MeasureError(f'{f:g} Hz is outside the sweep')
@@ -323,15 +410,16 @@ def bench_load_step(folder):
     return out
 
 
-def bench_fast_step(folder):
-    """Load up at 20 us and down at 60 us, 1 us edges: extremes, and the time to stay within 1%.
+def load_edges(folder, bench, up, down):
+    """Extremes after the load's up and down edges, and the time from each edge's start to stay within
+    1% of the target, for both ranges. Each edge's window ends at the next edge or the end of the run.
 
     A settling time that can't be had is left out and noted, so that the extremes of the run still
     count. With mismatch the static error alone can exceed 1%."""
     out = {}
     for name, _, nominal in RANGES:
-        t, v, _ = read_output(f'{folder}/fast_step_{name}.txt')
-        for step, edge, stop in (('up', 20e-6, 60e-6), ('down', 60e-6, t[-1])):
+        t, v, _ = read_output(f'{folder}/{bench}_{name}.txt')
+        for step, edge, stop in (('up', up, down), ('down', down, t[-1])):
             check_regulated(t, v, edge - 5e-6, edge, nominal)
             part = window(t, v, edge, stop)
             out[f'min_{name}_{step}_v'] = float(part.min())
@@ -340,6 +428,28 @@ def bench_fast_step(folder):
                 out[f'settle_{name}_{step}_us'] = 1e6 * settle_time(t, v, edge, nominal, 0.01, stop)
             except MeasureError as err:
                 print(f'{name} {step}: {err}')
+    return out
+
+
+def bench_fast_step(folder):
+    """Load up at 20 us and down at 60 us, 1 us edges."""
+    return load_edges(folder, 'fast_step', 20e-6, 60e-6)
+
+
+def bench_fast_edge(folder):
+    """Load up at 5 us and down at 15 us, 100 ns edges."""
+    return load_edges(folder, 'fast_edge', 5e-6, 15e-6)
+
+
+def bench_supply_edge(folder):
+    """VIN edges of 50 ns at 10, 15, 20 and 25 us: the largest excursion of VOUT either way from its
+    level ahead of the first edge, in mV, for both ranges."""
+    out = {}
+    for name, _, nominal in RANGES:
+        t, v, _ = read_output(f'{folder}/supply_edge_{name}.txt')
+        check_regulated(t, v, 5e-6, 10e-6, nominal)
+        level = settled_value(t, v, 5e-6, 10e-6, 2e-3)
+        out[f'dev_{name}_mv'] = 1e3 * float(np.max(np.abs(window(t, v, 10e-6, t[-1]) - level)))
     return out
 
 
@@ -398,23 +508,41 @@ def bench_psrr(folder):
     return {k: out[k] for k in ('psrr_hi_10k_db', 'psrr_lo_1m_db', 'psrr_hi_1m_db')}
 
 
+# the kick's 20 ns pulse and the span of the ring fit after it
+KICK = 5e-6
+RING_START = KICK + 25e-9
+RING_SPAN = 3e-6
+
+
 def bench_loop(folder):
-    """Kick ratios, then margins of the main loop; a margin that can't be had is left out and noted."""
+    """Kick ratios, damping of the ring at v2 and v1, then margins of the main loop; a damping or a
+    margin that can't be had is left out and noted."""
     out = {}
     for name, r, nominal in RANGES:
         for load, il in LOADS:
             point = f'{name}_{load}'
             check_operating_point(f'{folder}/loop_op_{r}_{il}.txt', nominal)
-            t, v, _ = read_output(f'{folder}/loop_kick_{r}_{il}.txt')
+            t, v, (v1, v2) = read_output(f'{folder}/loop_kick_{r}_{il}.txt', extra=2)
             try:
-                check_regulated(t, v, 19e-6, 20e-6, nominal)
-                ratio = kick_ratio(t, v, 20e-6, t[-1])
+                check_regulated(t, v, KICK - 1e-6, KICK, nominal)
+                ratio = kick_ratio(t, v, KICK, t[-1])
             except MeasureError as err:
                 # An output that oscillates or sits off its value before the kick is no stable
                 # regulator, so its kick fails with the ratio of a ring that does not decay.
                 print(f'{point}: {err}, kick ratio set to 1')
                 ratio = 1.0
             out[f'kick_{point}_ratio'] = ratio
+            for node, x in (('v2', v2), ('v1', v1)):
+                if ratio >= 1:
+                    print(f'{point}: no damping at {node}, the output is not at rest before the kick')
+                    continue
+                try:
+                    zeta, f_ring = ring_damping(t, x, RING_START, RING_START + RING_SPAN)
+                except MeasureError as err:
+                    print(f'{point}: {node}: {err}')
+                    continue
+                out[f'damp_{point}_{node}'] = zeta
+                out[f'ring_{point}_{node}_mhz'] = f_ring / 1e6
             f, (vx, vy) = read_complex(f'{folder}/loop_main_v_{r}_{il}.txt', 2)
             fi, (ivs,) = read_complex(f'{folder}/loop_main_i_{r}_{il}.txt', 1)
             if not np.allclose(f, fi):
@@ -450,22 +578,26 @@ def divider_density(nominal):
 
 
 def bench_noise(folder):
+    """Output noise at each load in both ranges, and the worse load of each range."""
     out = {}
-    bad = []
+    bad = set()
     for name, _, nominal in RANGES:
-        check_operating_point(f'{folder}/noise_op_{name}.txt', nominal)
-        f, (density,) = read_real(f'{folder}/noise_{name}.txt', 1)
-        devices = _devices(f'{folder}/noise_{name}_devices.txt')
-        bad += [k for k, x in devices.items() if not math.isfinite(x) or x < 0]
-        total = rms_noise(f, density, 10, 1e5)
         divider = divider_density(nominal) * math.sqrt(1e5 - 10)
-        out[f'vn_{name}_uvrms'] = 1e6 * math.sqrt(total ** 2 + divider ** 2)
+        for load, _ in LOADS:
+            point = f'{name}_{load}'
+            check_operating_point(f'{folder}/noise_op_{point}.txt', nominal)
+            f, (density,) = read_real(f'{folder}/noise_{point}.txt', 1)
+            devices = _devices(f'{folder}/noise_{point}_devices.txt')
+            bad |= {k.split('.msky130')[0] for k, x in devices.items() if not math.isfinite(x) or x < 0}
+            total = rms_noise(f, density, 10, 1e5)
+            out[f'vn_{point}_uvrms'] = 1e6 * math.sqrt(total ** 2 + divider ** 2)
+        out[f'vn_{name}_worst_uvrms'] = max(out[f'vn_{name}_{load}_uvrms'] for load, _ in LOADS)
         out[f'div_est_{name}_uvrms'] = 1e6 * divider
     # Fully-on switches get negative thermal noise from the kit, which ngspice
     # reports as NaN: they are counted here and fail their own row.
-    for key in sorted(set(k.split('.msky130')[0] for k in bad)):
+    for key in sorted(bad):
         print(f'negative or NaN noise: {key}')
-    out['bad_devices'] = len(set(k.split('.msky130')[0] for k in bad))
+    out['bad_devices'] = len(bad)
     return out
 
 

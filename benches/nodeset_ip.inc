@@ -13,6 +13,11 @@
 + v(xdut.xbias.tap6)={vdd*13/19} v(xdut.xbias.tap7)={vdd*12/19} v(xdut.xbias.tap8)={vdd*11/19} v(xdut.xbias.tap9)={vdd*10/19} v(xdut.xbias.tap10)={vdd*9/19}
 + v(xdut.xbias.tap)={vdd*8/19} v(xdut.xbias.tap12)={vdd*7/19} v(xdut.xbias.tap13)={vdd*6/19} v(xdut.xbias.tap14)={vdd*5/19} v(xdut.xbias.tap15)={vdd*4/19}
 + v(xdut.xbias.tap16)={vdd*3/19} v(xdut.xbias.tap17)={vdd*2/19} v(xdut.xbias.tap18)={vdd*1/19}
-.nodeset v(xdut.v1)=1.18 v(xdut.v2)={vdd-1.5} v(xdut.xcore.d)=1.19 v(xdut.xcore.xea_tail)=2.7
-+ v(xdut.xcore.xcomp_x)=0.77 v(xdut.xcore.xcomp_ncg)=1.87 v(xdut.xcore.xcomp_psrc)={vdd-1.8} v(xdut.xcore.xcomp_pcas)={vdd-2.45}
-+ v(xdut.xcore.xcomp_nsink)=1.41
+.nodeset v(xdut.v1)=1.18 v(xdut.v2)={vdd-1.5} v(xdut.xcore.d)=1.19
+* Nodes inside the core are named one way in the extracted core and another in the schematic core,
+* and ngspice stops on a braced value for a node that does not exist, so these values are plain
+* numbers (those at VIN 3.3 V) and each node is set under both names.
+.nodeset v(xdut.xcore.xea_tail)=2.7 v(xdut.xcore.xcomp_x)=0.77 v(xdut.xcore.xcomp_ncg)=1.87
++ v(xdut.xcore.xcomp_psrc)=1.5 v(xdut.xcore.xcomp_pcas)=0.85 v(xdut.xcore.xcomp_nsink)=1.41
+.nodeset v(xdut.xcore.xea.tail)=2.7 v(xdut.xcore.xcomp.x)=0.77 v(xdut.xcore.xcomp.ncg)=1.87
++ v(xdut.xcore.xcomp.psrc)=1.5 v(xdut.xcore.xcomp.pcas)=0.85 v(xdut.xcore.xcomp.nsink)=1.41

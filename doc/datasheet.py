@@ -873,8 +873,8 @@ def build(args):
     rejection = [signoff_line(signoff, 'psrr_10k', 'PSRR at 10 kHz', '2.8 V range, 2 mA, VIN 3.3 V'),
                  signoff_line(signoff, 'psrr_1m_lo', 'PSRR at 1 MHz', '1.8 V range, 2 mA'),
                  signoff_line(signoff, 'psrr_1m_hi', 'PSRR at 1 MHz', '2.8 V range, 2 mA'),
-                 signoff_line(signoff, 'noise_lo', 'Output noise', '1.8 V range, 2 mA, 10 Hz to 100 kHz'),
-                 signoff_line(signoff, 'noise_hi', 'Output noise', '2.8 V range, 2 mA, 10 Hz to 100 kHz')]
+                 signoff_line(signoff, 'noise_lo', 'Output noise', '1.8 V range, worse of 0.05 and 2 mA, 10 Hz to 100 kHz'),
+                 signoff_line(signoff, 'noise_hi', 'Output noise', '2.8 V range, worse of 0.05 and 2 mA, 10 Hz to 100 kHz')]
     psrr = bench['psrr_bands']
     for name in NOMINAL:
         for vdd in (3.1, 3.6):

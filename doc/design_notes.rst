@@ -309,3 +309,145 @@ With a 0.25 ns step and tables searched by bisection, one 440 us case took 200 s
 in Verilator. The fit now resamples every table onto a uniform grid, so a lookup is one division, and the
 step is 1 ns. On the first cut, at tt, steps of 0.25 to 2 ns moved no figure by more than 0.5%, and the
 model_time_step row holds every corner's figures at half the step.
+
+Buffer noise and offset at light load
+-------------------------------------
+At 0.05 mA the output noise was 107.9 uVrms in the 1.8 V range and 161.0 uVrms in the 2.8 V range, and
+the offset sigma at fb was 5.41 and 5.30 mV (tt, signoff sim of the noise and offset benches with
+--schematic). The load-following tail leaves gm1 near 15 uS there, and every current error that the
+buffer puts into d reaches fb through 1/gm1. The replica counts twice, because it sets the gate of both
+source units. At the old sizes (W=5 L=10 sources, W=3 L=10 sinks) the replica sink alone gave 65 uV, and
+most of the buffer's share was the 1/f noise of the NMOS units. The source units and the replica source
+are now W=10 L=20 and the sinks, the replica sink and the sink diode W=8 L=20, the longest the kit's model
+takes. The sinks have W/L 0.4 instead of 0.3, because x sits near 0.65 V at ff, 85 C, VIN 3.1 V and the
+old units had only 19 mV over VDSAT there (now 100 mV). The noise is 92.0 and 138.3 uVrms at tt (89.6 and
+133.2 at ss_cold, 93.8 and 142.5 at ff_hot), and the offset sigma 4.36 and 4.30 mV at 0.05 mA, 4.09 and
+4.09 mV at 1 mA. The rest of the noise at 0.05 mA is mostly the mirror (41 uV per device) and the thermal
+noise of the buffer. The loop, PSRR at 10 kHz, the 1 us steps, power-up and the quiescent current moved
+by no more than 0.005 in a kick ratio, 0.06 dB, 2 mV and 0.2 uA (signoff sim with --schematic, before
+and after: loop at ff_hot, -20 C, 3.6 V and at ff_hot, 85 C, 3.1 V, psrr at tt, 3.1 and 3.3 V, fast_step
+and powerup at ss_cold and ff_hot, iq at tt). PSRR at 1 MHz, a stretch row far from its limit, fell by
+0.4 to 0.6 dB. Runs of the schematic core with the noise, loop,
+psrr, fast_step and iq benches stop on the nodesets of the extracted core (design review R33), so their
+decks were re-run with the schematic's net names.
+
+Degenerated buffer units leave saturation when hot
+--------------------------------------------------
+We first put a res_high_po_0p69 resistor in series with the source of every buffer unit (216 um, about
+100 kohm, on the PMOS units and 150 um, about 70 kohm, on the NMOS units, with wider devices). In scratch
+runs of the extracted core it took the noise at 0.05 mA to 79.3 and 120.6 uVrms at tt, but the sinks left
+saturation at ff, 85 C, VIN 3.1 V (0.23 V across the NMOS against a VDSAT of 0.32 V), because the bias of
+the common-gate devices holds x near 0.65 V there and the resistor took 0.35 V of it. On the PMOS side the
+resistor fits, but its own thermal noise replaced that of the device, and the offset was no better than
+with plain long devices (4.56 mV at 0.05 mA over 200 seeds against 4.47 mV). The units are plain.
+
+Offset at 4 mV
+--------------
+The core's offset sigma rows at 4 mV are still missed after three attempts, all on scratch runs of the
+extracted core with the devices resized in place, 200 seeds unless named:
+
+1. Buffer units at L=20, as kept: 4.47 mV at 0.05 mA and 4.28 mV at 1 mA (4.36 and 4.09 mV over the 40
+   seeds of signoff sim with --schematic). A buffer fifty times larger still gave 4.34 and 4.37 mV.
+2. Degenerated buffer units (above): 4.56 and 4.36 mV, and the sinks out of saturation when hot.
+3. A larger mirror. W=3 L=6 (18 um2) took the 1 uA kick at 2 mA to 0.215 in the 1.8 V range and 0.207 in
+   the 2.8 V range (ff, -20 C, VIN 3.6 V, limit 0.2), because the pole at d sits in the outer local loop.
+   W=2.5 L=5 with the cascodes M5 and M6 halved to keep the load on d gave 4.23 and 3.94 mV but took the
+   same kicks at tt, -20 C, 3.6 V from 0.161 and 0.170 to 0.181 and 0.184. It is not kept.
+
+With the buffer out of the way the spread at 0.05 mA is about 2.9 mV from the mirror, 2.5 mV from the
+input pair and 1.9 mV from the output window (1.0 mV at 1 mA). In some mismatch runs the window's push
+passes 130 to 180 nA into v1 at 0.05 mA (seeds 14 and 22), and its v1 pull-down passes 230 nA at 1 mA
+(seed 1), although fb is within 10 mV of VREF. The input pair stays at 36 um2, since 37 um2 raised the
+2.8 V range's light-load kick at ff, 85 C, 3.1 V from 0.1946 to 0.1965 for about 1% less offset, and the
+fb pole has 3% left. The rows need the mirror near the plan's 90 um2, which the outer local loop must
+first have margin for, and an output window that stays off at DC.
+
+On the core as redrawn with the fast path and the damping changes, the four sigma rows read 3.28 and
+3.27 mV at 1 mA and 3.68 and 3.60 mV at 0.05 mA (signoff run of the ldo_core configuration, extracted
+core). The same rows read 3.78 to 4.04 mV on the previous draw of the same devices, so a 40-seed figure
+moves by a few tenths of a mV with the order of the devices in the extracted netlist, and the rows are
+met with about that much to spare.
+
+A fast path for 100 ns edges
+----------------------------
+With 100 ns load edges the output window (ldo_clamp) took about 300 ns to act, and the 400 pF carried the
+edge alone. ldo_fast adds two detectors that see VOUT through 2 pF plates (C1, C2) into the sources of
+common-gate devices (MN1, MP30) at 0.5 uA. A fast fall of VOUT pulls sn down, MN1's current rises, and a
+1:2 mirror drives it into tn against three half-unit sinks, so the path stays off until VOUT moves faster
+than about 0.125 V/us. Past that, MN21 pulls v2 down directly and a 1:4 copy pushes v1 up, capped at about
+12 uA by MP21. The rise detector does the same the other way, with its pull on v1 capped at about 10 uA by
+MN43, under the second stage's load current, because a larger pull on v1 drags v2 down through Cm2. An
+MN21 four times wider pulled v2 past its level, and the output rang between the two detectors.
+
+The window and the path must not fight. While the window sinks (hi), MN22 holds tn low, and while it pushes
+(lo), MN40 takes the rise detector's current. Without them a downward range change was braked into a
+relaxation oscillation, and power-up and an upward range change were slowed. On the extracted core the
+100 ns edges stay within 1.644 to 1.928 V and 2.655 to 2.941 V, settled within 2.88 us (signoff run
+of the regulator configuration on commit faf1b99, every corner and both temperature ends). The first
+draw of the path, with the smaller Cm2 and Cm1 of the schematic set, gave 1.669 to 1.916 V and 2.669 to
+2.917 V. The larger compensation capacitors kept for the loop's damping slow the path's effect on v2.
+
+Quiescent current with the fast path
+------------------------------------
+The first cut of the path ran its common-gate devices at 1 uA and its threshold sinks at three whole units,
+7.3 uA at rest, which took the quiescent current to 81.3 uA at tt against 80 uA. Half units throughout keep
+the ratio of the dead zone, so the detectors trip at half the slew rate, and save 3.3 uA (77.95 uA,
+signoff sim of iq with --schematic). The 100 ns edges moved by less than 5 mV at tt, ss_cold and ff_hot.
+On the extracted core the figure is 78.2 uA.
+
+Fast VIN dips through the rise detector
+---------------------------------------
+The gate bias gp of the rise detector hangs two PMOS diodes below VIN, while C2 holds its source to VOUT,
+so a fast fall of VIN looked like a rise of VOUT. A 100 mV dip in 50 ns took the 2.8 V output down by
+82 mV at 2 mA (VIN 3.6 V, tt), against 25 mV once C3 (2 pF) holds gp to VSS (scratch deck of the schematic
+regulator). At VIN 3.3 V a 100 mV step either way moves the output by 38 to 76 mV with or without the
+path (signoff sim of supply_edge with --schematic at tt, ss_cold and ff_hot, 85 C; 43.8 and 75.6 mV at worst
+on the extracted core), which is the loop's own line response.
+The supply_edge rows ask for 40 mV and stay open until the loop answers VIN faster.
+
+Damping of the fast pole pair on the drawn core
+-----------------------------------------------
+The fitted damping of the ring at v2 was 0.27 in the 2.8 V range at 2 mA (ff_hot, -20 C, 3.6 V). On the
+schematic, a smaller Cm2 (1.4 pF in the 2.8 V range), weak park switches on the parked plates (M31 W=0.42
+L=1, M33 W=0.42 L=4) and seven second-stage units at 23 uA raised every damping above 0.53. The drawn core
+did not follow: 0.33 in the 1.8 V range and 0.36 in the 2.8 V range, with a kick of 0.285. Scratch runs of
+the extracted netlist with the wiring capacitance removed by group traced it to v1 (about 100 fF besides
+its coupling to z), v2 and z. With Rz about 29 kohm, 0.35 pF on v1 puts a pole near 16 MHz, where the
+ring sat. The fast path's pulls on v1 and v2 had been placed at the far ends of their rows and stretched
+both tracks across them. Moving them beside the other v1 and v2 terminals took v1 to about 60 fF besides
+z (extraction of the ldo_core configuration) and raised the damping to 0.37.
+
+Shorter Rz raises that pole but costs the light-load phase, and a larger Cm2 costs PSRR. These are the
+scratch runs of the extracted netlist at ff_hot, -20 C, 3.6 V (2 mA) and 85 C, 3.1 V (0.05 mA, 2.8 V
+range):
+
+==========================================  =================  ================  =====================
+Change from the schematic set                damping 1.8/2.8 V  kick 2 mA 2.8 V   kick 0.05 mA 2.8 V
+==========================================  =================  ================  =====================
+none (Cm2 1.4 pF, Rz L=26)                   0.37 / 0.38        0.289             0.211
+Rz L=22                                      0.55 / 0.41        0.287             0.225
+Cm2 2.4 pF                                   0.38 / 0.52        0.079             0.203
+Cm2 2.4 pF, Rz L=22                          0.57 / 0.63        0.089             0.219
+Cm2 2.4 pF, Rz L=22, a sixth Cm1 plate       0.56 / 0.59        0.095             0.193
+the same with four units at 13 uA            0.57 / 0.46        0.245             0.230
+==========================================  =================  ================  =====================
+
+The kept set is the fifth line, with the second stage's load at W=52 (21 uA) for margin on the quiescent
+current. The sixth fixed Cm1 plate lowers the outer crossover and raises the nested one, which holds the
+light-load kick of the 2.8 V range. On the drawn core every damping is at least 0.53 and every kick at
+most 0.195 at the two worst points (signoff sim of the loop bench at ff_hot, -20 C, 3.6 V and 85 C,
+3.1 V).
+
+PSRR at the low rail
+--------------------
+At VIN 3.1 V, 2 mA, in the 2.8 V range, PSRR at 10 kHz is 25.8 dB at ss_cold, 85 C on the drawn core,
+against 30 dB. The pass device is near its dropout there, and PSRR at 10 kHz goes as 1/Cm2. Three
+attempts, each on the extracted core at that point:
+
+1. Cm2 1.4 pF in the 2.8 V range: 30.4 dB, but the drawn core rang at 2 mA (kick 0.285, damping 0.36,
+   above).
+2. A load-following tail copy of W=3 and W=4 instead of W=2, for more gm1 at 2 mA: 25.9 and 26.0 dB.
+3. Cm2 2.0 pF with Rz at L=22: 27.4 dB, and the light-load kick of the 2.8 V range 0.220.
+
+The row stays open at 25.8 dB. It needs a second stage that lets v2 follow VIN without leaning on a small
+Cm2, or more pass device, whose own rows hold it where it is for the loop's sake.

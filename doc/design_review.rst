@@ -364,3 +364,132 @@ amplifier offset forced at ss_cold.
      - Met1 with contacts along the bottom and both sides of every ring, and rail straps at both top
        corners.
      - LVS and DRC of ldo_core.
+
+Margins inside the drawn core
+-----------------------------
+
+A review of the drawn core read the netlists, the extracted core, waveforms and the model, and ran cases
+of its own at the corners. It found the margins thinner than the rows showed. The findings continue the
+numbering above. Figures after a fix come from runs of the extracted core of the commit that made the fix
+(signoff run of the regulator configuration, or signoff sim of the bench named).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R36
+     - The kick rows read VOUT, where the 400 pF charge step hides the local loop's ring. At ff_hot,
+       -20 C, 3.6 V, 2 mA, v2 rang near 12.5 MHz with a damping near 0.3 in the 2.8 V range while the
+       VOUT kick read 0.15.
+     - serious
+     - The loop bench saves v1 and v2 and fits the least damped ring (matrix pencil, then a least-squares
+       damped sinusoid on the other modes). A smaller Cm2 met 0.4 on the schematic but rang on the drawn
+       core, whose wiring adds about 100 fF on v1 and v2. The kept set: Cm2 2.4 pF in the 2.8 V range,
+       Rz at L=22, weak park switches on the parked Cm2 and Cm1 plates, seven second-stage units at
+       21 uA and a sixth fixed Cm1 plate (design notes). At the worst points the damping is at least
+       0.53 and every kick at most 0.195 (signoff sim of the loop bench at ff_hot, -20 C, 3.6 V and
+       85 C, 3.1 V).
+     - damp_{lo,hi}_{light,full}_{v2,v1} at 0.4, every corner, both VIN and temperature ends; the
+       known-answer tests of the fit; the kick rows.
+   * - R37
+     - The noise rows ran at 2 mA only, their best load. At 0.05 mA the output noise was 107.7 and
+       160.3 uVrms at tt.
+     - serious
+     - The noise bench runs both loads and prints each and the worst (noise.vn_lo_worst_uvrms and
+       noise.vn_hi_worst_uvrms). The buffer's units are W=10 L=20 and W=8 L=20. Degenerated units left
+       saturation when hot and were not kept. The worst of both loads is now 92.9 uVrms in the 1.8 V
+       range and 140.5 uVrms in the 2.8 V range (ff_hot, extracted core).
+     - noise_lo and noise_hi, stretch rows, printed as they stand; noise_hi in signoff/pending.
+   * - R38
+     - Offset sigma at fb of 5.36 and 5.26 mV at 0.05 mA (40 seeds, tt) against the plan's 4 mV, a
+       mirror of single fingers 17 um apart, the buffer's replica off its units' centroid.
+     - moderate
+     - Longer buffer units, the mirror drawn common-centroid (M3 M4 M4 M3 in one diffusion with dummies
+       beside it) and the replicas between their units. The four sigma rows read 3.28 and 3.27 mV at
+       1 mA and 3.68 and 3.60 mV at 0.05 mA on the extracted core. A 40-seed draw moves by about 0.3 mV
+       when the order of the devices in the extracted netlist changes.
+     - core_offset_sigma_{lo,hi}{,_light} at 4 mV and the nominal offset rows at 0.05 mA in the ldo_core
+       configuration.
+   * - R41
+     - With 100 ns load edges the window reacted in about 300 ns, so 400 pF alone carried the edge: 1.259
+       and 2.032 V in the 1.8 V range and 2.28 and 3.036 V in the 2.8 V range at tt, 1.058 V at ss_cold,
+       -20 C.
+     - serious
+     - ldo_fast, a capacitively coupled path from VOUT to the pass gate and v1, reviewed before it was
+       drawn (below). Its pulls on v2 act within tens of ns and its pushes on v1 are capped. The worst
+       figures are 1.644 V and 1.928 V in the 1.8 V range and 2.655 V and 2.941 V in the 2.8 V range,
+       settled within 2.88 us.
+     - fast_edge_{lo,hi}_{up,down}_{min,max,settle} at every corner and both temperature ends.
+   * - R42
+     - PSRR at 10 kHz at VIN 3.1 V in the 2.8 V range at 2 mA: 25.9 dB at ss_cold, 85 C.
+     - moderate
+     - Not met. PSRR at 10 kHz goes as 1/Cm2 there, and the Cm2 that gives 30 dB (1.4 pF, 30.4 dB) lets
+       the drawn core ring at 2 mA (kick 0.285). Three attempts are in the design notes. The best figure
+       that keeps every kick row is 25.8 dB.
+     - psrr_10k_low_rail at every corner, pending with its attempts.
+
+Review of the fast path
+-----------------------
+
+One reviewer who saw only the specification and the change (ldo_fast, its instance in the core, the new
+hi and lo ports of ldo_clamp and the 100 ns edge bench) read the diff and the schematics around the nets
+it touches, and ran ten runs of the schematic core: fast_edge at ss_cold and ff_hot, -20 C, scratch decks
+with 20 ns edges, pulses, bursts, overload, VIN steps and 40 mismatch copies of ldo_fast, the range change
+at -20 C and the quiescent current. It did not run power-up, start-up, loop, PSRR or noise with the path,
+nor the layout. Its findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The quiescent current rose to 81.3 uA at tt against 80 uA. The path added 7.3 uA.
+     - serious
+     - Detectors at half a unit (0.5 uA common-gate bias, three half-unit threshold sinks), 4 uA in all.
+       78.2 uA on the extracted core.
+     - iq at tt.
+   * - F2
+     - The core netlist held the path but the layout did not, so LVS and the extracted runs would have
+       lost it.
+     - serious
+     - The path is drawn in rows 1 to 3 of ldo_core with its plates in the MIM rows.
+     - LVS and DRC of ldo_core; every row on the extracted core.
+   * - F3
+     - The rise detector's gate bias hung from VIN, so a fast VIN dip looked like a rising VOUT: a 100 mV
+       dip in 50 ns took the 2.8 V output down 82 mV at 2 mA, against 23 mV without the path.
+     - moderate
+     - C3, 2 pF from gp to VSS. With it a 100 mV step of VIN in 50 ns moves the output no more than the
+       core without the path does: 44.2 against 44.4 mV (1.8 V range, ff_hot) and 72.7 against 75.9 mV
+       (2.8 V range, ss_cold), both at 85 C, VIN 3.3 V, 2 mA (signoff sim of supply_edge with and without
+       xfast, schematic core).
+     - supply_edge_lo and supply_edge_hi at 40 mV, every corner and both temperature ends. Both are open
+       (43.8 and 75.6 mV on the extracted core): 40 mV is below the loop's own line response, which
+       nothing has addressed yet.
+   * - F4
+     - MN40 adds about 60% to the gate area on the window's lo node, which ldo_clamp keeps light.
+     - minor
+     - None yet. The 1 us step rows are met, their mismatch runs included.
+     - fast_step rows; in signoff/pending as fast_path_lo_load.
+   * - F5
+     - No row covers 20 ns edges, pulses or overload. After a 2 us, 30 mA overload the 2.8 V output
+       peaks at 3.017 V with the path and 3.291 V without.
+     - minor
+     - None yet.
+     - none; in signoff/pending as fast_path_cases.
+   * - F6
+     - The 1.8 V output rebounds to about 2.13 V within 0.3 us after the 2.8 to 1.8 V change at 0.05 mA
+       (ss_cold and ff, -20 C), with or without the path. The range rows judge its minimum and
+       settling only.
+     - minor
+     - None yet.
+     - none; in signoff/pending as range_down_light_rebound.

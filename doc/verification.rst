@@ -1,8 +1,8 @@
 Verification
 ============
 
-The regulator is signed off in ngspice with the kit's models. The core (ldo_ea, ldo_gain, ldo_comp and
-ldo_clamp) is drawn, and every row runs on its capacitance-extracted netlist. The outer leaves (bias,
+The regulator is signed off in ngspice with the kit's models. The core (ldo_ea, ldo_gain, ldo_comp,
+ldo_clamp and ldo_fast) is drawn, and every row runs on its capacitance-extracted netlist. The outer leaves (bias,
 level shifter, divider, pass device and output capacitor) run on their schematic netlists, netlisted from
 xschem with junction areas and estimated wire loads. The whole regulator is judged by the specification's
 rows at tt, ss_cold and ff_hot. The outer leaves also have block benches of their own, which hold the
@@ -29,13 +29,19 @@ channel below them. The matching the circuit needs is drawn as follows:
    * - first-stage pair M1, M2
      - one diffusion, four fingers of W=4.5 in the order ABBA, with a dummy on each side
    * - mirror M3, M4 and second-stage units
-     - one row of W=2 L=4 units, G M3 G G M4 G, with a dummy at each end, so the mirror and the second
-       stage see the same density
+     - the mirror as one diffusion of W=1 L=4 fingers, M3 M4 M4 M3 with a dummy finger at each end
+       (common-centroid), between three second-stage units on one side and four on the other, with a
+       dummy at each end of the group
    * - buffer sources M1, M2 and replica M17
-     - one row, M1 M17 M2, dummies at both ends; the sinks M13, M14, M20 and their diode M45 likewise
+     - one row, M1 M17 M2, dummies at both ends, so the replica sits at its units' centroid; the sinks
+       M13, M20, M14 and their diode M45 likewise
    * - Cm1, Cm2 and their switches
-     - Cm1's seven units in the top row, Cm2 and the bias decoupling units in the row below, the four
+     - Cm1's eight units in the top row, Cm2 and the bias decoupling units in the row below, the four
        switches in the nmos row directly under them
+   * - fast path (ldo_fast)
+     - its pulls on v1 and v2 beside the other v1 and v2 terminals of rows 1 and 3, its detectors and
+       mirrors in rows 2 and 3, C1 and C2 at the end of the top MIM row (bottom plates on VOUT) and C3
+       in the row below
 
 Each channel gives ``d``, ``v1`` and ``fb`` its lowest tracks, for the shortest straps, with an empty
 track on each side, and their spines keep 2 um from any other. The rings carry met1 with contacts along
@@ -43,7 +49,8 @@ their bottom and sides, and tie to their rail at both top corners.
 
 ``make extract`` runs ``signoff run signoff/ldo_core.toml``: the kit's KLayout deck and Magic's full
 rules, LVS by netgen against the four leaves, capacitance extraction, and the core's own rows, its input
-offset with an ideal divider, nominal and over 40 mismatch runs. The run of 2026-12-23 gave:
+offset with an ideal divider, nominal and over 40 mismatch runs, at 0.05 and 1 mA. The run of the core
+as redrawn with the fast path (2026-12-23) gave:
 
 .. list-table::
    :header-rows: 1
@@ -56,14 +63,18 @@ offset with an ideal divider, nominal and over 40 mismatch runs. The run of 2026
    * - LVS
      - match
    * - area
-     - 29,455 um2 (195 by 149 um)
+     - 51,537 um2 (281 by 184 um)
    * - wiring capacitance, all nets
-     - 2,075 fF
-   * - core_offset_lo, core_offset_hi (limit 5 mV either way)
-     - -0.72 mV, -0.59 mV at worst
-   * - core_offset_sigma_lo (limit 8 mV)
-     - 5.93 mV at tt
-   * - planted layout fault (the M4 finger's drain strap on ``d``)
+     - 3,454 fF
+   * - core_offset_lo, core_offset_hi, 1 mA (limit 5 mV either way)
+     - -0.60 mV, 0.50 mV at worst
+   * - core_offset_lo_light, core_offset_hi_light, 0.05 mA (limit 5 mV either way)
+     - -1.18 mV, -1.11 mV at worst
+   * - core_offset_sigma_lo, core_offset_sigma_hi, 1 mA (limit 4 mV)
+     - 3.28 mV, 3.27 mV at tt
+   * - core_offset_sigma_lo_light, core_offset_sigma_hi_light, 0.05 mA (limit 4 mV)
+     - 3.68 mV, 3.60 mV at tt
+   * - planted layout fault (the two M4 fingers' drain strip on ``d``)
      - caught by LVS
 
 The extraction gives the nets that set the loop the following wiring, from the same run. Couplings to
@@ -79,24 +90,24 @@ Cm1 and Cm2.
      - Of it to VSS or VIN
      - Estimate it replaced
    * - ``d``
-     - 46 fF
-     - 22 fF
+     - 63 fF
+     - 33 fF
      - 10 fF
    * - ``v1``
-     - 144 fF
-     - 25 fF
-     - 15 fF (103 fF of the 144 is to ``z``)
+     - 164 fF
+     - 35 fF
+     - 15 fF (104 fF of the 164 is to ``z``)
    * - ``v2``
-     - 54 fF
-     - 23 fF
+     - 119 fF
+     - 36 fF
      - 5 fF
    * - ``x``
-     - 310 fF
-     - 43 fF
+     - 381 fF
+     - 47 fF
      - 10 fF
    * - ``fb``
-     - 23 fF
-     - 11 fF
+     - 20 fF
+     - 10 fF
      - 10 fF (in ldo_divider)
 
 The first extraction broke four rows that the schematic met: the 2.8 V range's kick at 2 mA, the fast
@@ -142,10 +153,11 @@ length taken from how far the net has to reach:
 So every routed net gets at least 2 fF, and only the short jumpers inside an array get less. A route
 between two blocks is counted once. It goes in the outer leaf that drives the net (``pbias``, ``nbias``,
 ``range_h``, ``range_hb``, ``fb``, ``VOUT``), and for a net driven by the core it goes in each outer leaf
-that the net reaches (``v1`` and ``v2`` in ldo_bias, ``v2`` in ldo_pass). The core's leaves (ldo_ea, ldo_gain,
-ldo_comp, ldo_clamp) carried estimates by the same rule until the core was drawn. Their extracted wiring
-has now taken their place. Every load returns to VSS, except in ldo_pass. There the ``v2`` and ``VOUT``
-routes run over the pass device's nwell and return to VIN, and VIN, being their return, carries none.
+that the net reaches (``v1`` and ``v2`` in ldo_bias, ``v2`` in ldo_pass). The core's leaves (ldo_ea,
+ldo_gain, ldo_comp, ldo_clamp, ldo_fast) carried estimates by the same rule until the core was drawn.
+Their extracted wiring has now taken their place. Every load returns to VSS, except in ldo_pass. There
+the ``v2`` and ``VOUT`` routes run over the pass device's nwell and return to VIN, and VIN, being their
+return, carries none.
 
 .. list-table::
    :header-rows: 1

@@ -42,35 +42,35 @@ proc rect {layer x1 y1 x2 y2} {
 
 set rows {}
 
-# row 0, nmos: first-stage mirror among the second-stage units, buffer gates, output window low side,
-# buffer sinks
+# row 0, nmos: first-stage mirror common-centroid (M3 M4 M4 M3) among the second-stage units,
+# buffer gates and sinks with the replica between its units, output window low side
 lappend rows {n {
     {stack 2 0.5 {VSS fb en}}
     {stack 2 4 {VSS VSS VSS}}
+    {stack 2 4 {VSS v1 v2 v1 VSS}}
     {stack 2 4 {VSS v1 v2}}
-    {stack 2 4 {VSS d d}}
+    {stack 1 4 {d d VSS d v1 d VSS d d}}
     {stack 2 4 {VSS v1 v2}}
-    {stack 2 4 {VSS v1 v2}}
-    {stack 2 4 {VSS d v1}}
-    {stack 2 4 {VSS v1 v2}}
+    {stack 2 4 {VSS v1 v2 v1 VSS v1 v2}}
     {stack 2 4 {VSS VSS VSS}}
     {stack 2.5 1 {x ncg d ncg x ncg d ncg x ncg d}}
+    {stack 2.5 1 {xr2 ncg psrc ncg xr2 ncg psrc ncg xr2 ncg psrc}}
     {stack 2.5 1 {x ncg d ncg x ncg d ncg x ncg d}}
     {stack 0.42 8 {VSS d quiet}}
     {stack 1.26 1 {en lo pu}}
     {stack 0.42 1 {VSS lo lo}}
     {stack 1 4 {VSS nbias lo}}
     {stack 0.42 20 {VSS nbias lo}}
-    {stack 2.5 1 {xr2 ncg psrc ncg xr2 ncg psrc ncg xr2 ncg psrc}}
-    {stack 3 10 {VSS VSS VSS}}
-    {stack 3 10 {VSS nsink x}}
-    {stack 3 10 {VSS nsink xr2}}
-    {stack 3 10 {VSS nsink nsink}}
-    {stack 3 10 {VSS nsink x}}
-    {stack 3 10 {VSS VSS VSS}}
+    {stack 8 20 {VSS VSS VSS}}
+    {stack 8 20 {VSS nsink x}}
+    {stack 8 20 {VSS nsink xr2}}
+    {stack 8 20 {VSS nsink x}}
+    {stack 8 20 {VSS nsink nsink}}
+    {stack 8 20 {VSS VSS VSS}}
 }}
 
-# row 1, pmos: first-stage pair and tails, output window pair, push and pull-up, second-stage load
+# row 1, pmos: first-stage pair and tails, output window pair, push and pull-up, second-stage load,
+# fast path pulls on v2 and its capped push on v1
 lappend rows {p {
     {stack 4 4 {VIN VIN VIN}}
     {stack 4.5 4 {d vref tail fb v1 fb tail vref d}}
@@ -79,6 +79,9 @@ lappend rows {p {
     {stack 5 4 {VIN pbias tail}}
     {stack 2 0.5 {limit v2 tail}}
     {stack 5 0.5 {push pu v1 pu push}}
+    {stack 4 1 {v1 un lim un v1}}
+    {stack 4 4 {lim pbias VIN pbias lim pbias VIN pbias lim pbias VIN pbias lim}}
+    {stack 2 1 {un un VIN}}
     {stack 4 4 {VIN pbias push pbias VIN pbias push}}
     {stack 0.42 1 {VIN ready pu}}
     {stack 2 4 {VIN quiet pu}}
@@ -86,34 +89,46 @@ lappend rows {p {
     {stack 0.5 2 {VIN pu pu}}
     {stack 4 4 {VIN pbias ctail}}
     {stack 4 4 {VIN pbias limit pbias VIN pbias limit pbias VIN pbias limit pbias VIN}}
-    {stack 4 4 {VIN pbias v2 pbias VIN pbias v2 pbias VIN pbias v2 pbias VIN pbias v2 pbias VIN}}
+    {stack 4 4 {VIN pbias v2 pbias VIN pbias v2 pbias VIN pbias v2 pbias VIN pbias v2 pbias VIN pbias v2 pbias VIN pbias v2 pbias VIN pbias v2}}
+    {stack 4 0.5 {v2 tp VIN tp v2}}
+    {stack 1 1 {tp tp VIN tp uq}}
 }}
 
-# row 2, pmos: buffer cascodes, sources with replica, bias
+# row 2, pmos: buffer cascodes, sources with replica, bias, fast path gate bias and detectors
 lappend rows {p {
     {stack 5 1 {sc pcas d pcas sc}}
     {stack 5 1 {rc pcas psrc pcas rc}}
     {stack 5 1 {sc pcas d pcas sc}}
-    {stack 5 10 {VIN VIN VIN}}
-    {stack 5 10 {VIN psrc sc}}
-    {stack 5 10 {VIN psrc rc}}
-    {stack 5 10 {VIN psrc sc}}
-    {stack 5 10 {VIN VIN VIN}}
+    {stack 10 20 {VIN VIN VIN}}
+    {stack 10 20 {VIN psrc sc}}
+    {stack 10 20 {VIN psrc rc}}
+    {stack 10 20 {VIN psrc sc}}
+    {stack 10 20 {VIN VIN VIN}}
     {stack 0.5 16 {VIN pcas pcas}}
     {stack 4 4 {VIN pbias ncg}}
     {stack 2 4 {VIN pbias nsink pbias VIN pbias nsink pbias VIN pbias nsink}}
     {stack 2 4 {VIN pbias vp1}}
+    {stack 2 8 {VIN pbias gn}}
+    {stack 8 1 {VIN pm pm gp gp}}
+    {stack 4 1 {dp gp sp gp dp}}
+    {stack 2 8 {sp pbias VIN pbias tp pbias VIN pbias tp}}
+    {stack 4 2 {dn dn VIN dn tn dn VIN}}
 }}
 
 # row 3, nmos: output window high side, compensation switches under their capacitors, zero resistor,
-# buffer bias under its decoupling capacitors
+# buffer bias under its decoupling capacitors, fast path sinks and mirrors. The fast path's pulls on v1
+# and v2 sit beside the other v1 and v2 terminals of their rows, to keep those tracks short.
 lappend rows {n {
+    {stack 1 1 {uq uq VSS}}
+    {stack 5 4 {liq nbias VSS nbias liq}}
+    {stack 4 1 {liq uq v1}}
     {stack 1.26 2 {VSS hi v1}}
     {stack 4 0.5 {v1 range_hb w}}
-    {stack 1 0.5 {vp1 range_h w}}
+    {stack 0.42 4 {vp1 range_h w}}
     {stack 4 0.5 {x range_hb u}}
-    {stack 1 0.5 {xr range_h u}}
-    {res 29.84 z v2}
+    {stack 0.42 1 {xr range_h u}}
+    {res 21.84 z v2}
+    {stack 1.5 0.5 {v2 tn VSS}}
     {stack 5 1 {xr ncg ncg}}
     {stack 5 1 {VSS xr xr xr VSS xr xr xr VSS}}
     {stack 1 4 {VSS nbias pcas}}
@@ -122,13 +137,21 @@ lappend rows {n {
     {stack 0.42 4 {VSS hi hi}}
     {stack 0.42 10 {VSS nbias hi}}
     {stack 1 4 {VSS nbias hi}}
+    {stack 0.42 1 {tn tn VSS tn un}}
+    {stack 2 0.5 {tn hi VSS}}
+    {stack 1 8 {tn nbias VSS nbias tn nbias VSS}}
+    {stack 1 8 {sn nbias VSS nbias gp}}
+    {stack 4 1 {dn gn sn}}
+    {stack 4 1 {gn gn gm gm VSS}}
+    {stack 2 2 {dp dp VSS dp tp dp VSS}}
+    {stack 2 0.5 {dp lo VSS}}
 }}
 
 # MIM rows: top plate first, as the schematic gives them. The bottom plates go to VOUT, z and VSS,
 # which the substrate capacitance of a plate disturbs least.
 set mim_rows {
-    {{v1 z 34.64} {w z 20} {w z 20} {ncg VSS 22.2} {xr VSS 22.2} {vp1 VSS 22.2} {nsink VSS 22.2}}
-    {{x VOUT 22.2} {x VOUT 22.2} {x VOUT 22.2} {u VOUT 22.2} {u VOUT 22.2} {x VOUT 22.2} {x VOUT 22.2}}
+    {{v1 z 34.64} {w z 23.5} {w z 23.5} {gp VSS 31.5} {ncg VSS 22.2} {xr VSS 22.2} {vp1 VSS 22.2} {nsink VSS 22.2}}
+    {{x VOUT 22.2} {x VOUT 22.2} {x VOUT 22.2} {u VOUT 22.2} {u VOUT 22.2} {x VOUT 22.2} {x VOUT 22.2} {x VOUT 22.2} {sn VOUT 31.5} {sp VOUT 31.5}}
 }
 
 set ports {VIN VSS pbias nbias vref fb v1 v2 VOUT range_h range_hb ready}

@@ -169,6 +169,67 @@ def test_kick_ratio_fails_without_a_response():
         measure.kick_ratio(t, np.full_like(t, 1.8), 5e-6, t[-1])
 
 
+# damping of the ring after a kick
+
+def damped(t, start, zeta, f, amplitude=1e-4, phase=0.3):
+    """A ring of damping zeta and ringing frequency f (Hz) from start."""
+    wd = 2 * np.pi * f
+    sigma = zeta * wd / math.sqrt(1 - zeta ** 2)
+    tau = np.clip(t - start, 0, None)
+    return np.where(t >= start, -amplitude * np.exp(-sigma * tau) * np.sin(wd * tau + phase), 0)
+
+
+def slow_trend(t, start, amplitude=4e-5, tau=1.5e-6):
+    return np.where(t >= start, amplitude * np.exp(-np.clip(t - start, 0, None) / tau), 0)
+
+
+RING_T = np.arange(19e-6, 24e-6, 1e-9)
+
+
+def test_ring_damping_recovers_known_rings():
+    noise = np.random.default_rng(3).normal(0, 3e-7, RING_T.size)
+    for zeta in (0.25, 0.6):
+        clean = 1.2 + damped(RING_T, 20e-6, zeta, 12.5e6) + slow_trend(RING_T, 20e-6)
+        for v, tolerance in ((clean, 0.01), (clean + noise, 0.03)):
+            fitted, f = measure.ring_damping(RING_T, v, 20.02e-6, 23.02e-6)
+            assert fitted == pytest.approx(zeta, rel=tolerance)
+            assert f == pytest.approx(12.5e6, rel=tolerance)
+
+
+def test_ring_damping_takes_the_less_damped_ring_in_either_order():
+    for fast, slow in ((0.3, 0.6), (0.6, 0.3)):
+        v = (2.8 + damped(RING_T, 20e-6, fast, 12e6) + damped(RING_T, 20e-6, slow, 3e6, amplitude=6e-5)
+             + slow_trend(RING_T, 20e-6))
+        zeta, f = measure.ring_damping(RING_T, v, 20.02e-6, 23.02e-6)
+        assert zeta == pytest.approx(0.3, rel=0.02)
+        assert f == pytest.approx(12e6 if fast < slow else 3e6, rel=0.02)
+
+
+def test_ring_damping_fails_without_a_ring():
+    v = 1.8 - 1e-4 * np.exp(-np.clip(RING_T - 20e-6, 0, None) / 80e-9) * (RING_T >= 20e-6) + slow_trend(RING_T, 20e-6)
+    noise = np.random.default_rng(4).normal(0, 3e-7, RING_T.size)
+    for x in (v, v + noise):
+        with pytest.raises(measure.MeasureError, match='no ring'):
+            measure.ring_damping(RING_T, x, 20.02e-6, 23.02e-6)
+
+
+def test_ring_damping_fails_on_a_poor_fit():
+    # noise of 3% of the ring's amplitude
+    v = 1.8 + damped(RING_T, 20e-6, 0.3, 12.5e6) + np.random.default_rng(5).normal(0, 3e-6, RING_T.size)
+    with pytest.raises(measure.MeasureError, match='poor fit'):
+        measure.ring_damping(RING_T, v, 20.02e-6, 23.02e-6)
+
+
+def test_ring_damping_fails_on_missing_or_broken_samples():
+    v = 1.8 + damped(RING_T, 20e-6, 0.3, 12.5e6)
+    with pytest.raises(measure.MeasureError, match='no samples'):
+        measure.ring_damping(RING_T, v, 22e-6, 25e-6)
+    with pytest.raises(measure.MeasureError, match='no response'):
+        measure.ring_damping(RING_T, np.full_like(RING_T, 1.8), 20.02e-6, 23.02e-6)
+    with pytest.raises(measure.MeasureError, match='not finite'):
+        measure.ring_damping(RING_T, np.where(RING_T > 21e-6, np.nan, v), 20.02e-6, 23.02e-6)
+
+
 # waveforms
 
 def test_settle_time_and_deviation():
@@ -432,20 +493,30 @@ def test_fast_step_extremes_and_settling(tmp_path):
     assert out['settle_hi_down_us'] == pytest.approx(2 * math.log(0.15 / 0.028), abs=0.03)
 
 
+def decaying_sine(edge, amplitude, period, tau):
+    """A sine of the given sign and amplitude from the edge on, decaying with tau."""
+    def wave(t, nominal=1.8):
+        x = np.clip(t - edge, 0, None)
+        return nominal + amplitude * np.where(t > edge, np.sin(2 * np.pi * x / period), 0) * np.exp(-x / tau)
+    return wave
+
+
+def sine_extremes(amplitude, period, tau):
+    """Highest and lowest excursion of decaying_sine: its first peak, where tan(w x) = w tau, and the
+    opposite one half a period later."""
+    w = 2 * np.pi / period
+    x = math.atan(tau * w) / w
+    first = abs(amplitude) * math.sin(w * x) * math.exp(-x / tau)
+    second = first * math.exp(-math.pi / w / tau)
+    return (first, second) if amplitude > 0 else (second, first)
+
+
 def test_fast_step_picks_either_extreme_of_a_ring(tmp_path):
     for sign in (1, -1):
-        def wave(t, nominal=1.8):
-            tau = np.clip(t - 20e-6, 0, None)
-            return nominal + sign * 0.1 * np.where(t > 20e-6, np.sin(2 * np.pi * tau / 2e-6), 0) \
-                * np.exp(-tau / 3e-6)
+        wave = decaying_sine(20e-6, sign * 0.1, 2e-6, 3e-6)
         step_files(tmp_path, 'fast_step', wave, lambda t: wave(t, 2.8))
         out = measure.bench_fast_step(tmp_path)
-        # extremes of sin(w x) exp(-x / 3 us) where tan(w x) = 3 us w, half a period apart
-        w = 2 * np.pi / 2e-6
-        x = math.atan(3e-6 * w) / w
-        first = 0.1 * math.sin(w * x) * math.exp(-x / 3e-6)
-        second = first * math.exp(-math.pi / w / 3e-6)
-        high, low = (first, second) if sign > 0 else (second, first)
+        high, low = sine_extremes(sign * 0.1, 2e-6, 3e-6)
         assert out['max_lo_up_v'] == pytest.approx(1.8 + high, abs=2e-4)
         assert out['min_lo_up_v'] == pytest.approx(1.8 - low, abs=2e-4)
 
@@ -467,6 +538,65 @@ def test_fast_step_leaves_out_a_settling_time_that_never_comes(tmp_path, capsys)
     assert out['max_lo_up_v'] == pytest.approx(1.8)
     assert out['settle_lo_down_us'] == pytest.approx(0, abs=0.01)
     assert out['settle_hi_up_us'] == pytest.approx(2 * math.log(0.1 / 0.028), abs=0.03)
+
+
+def edge_wave(nominal, dip, bump, tau=0.5e-6):
+    """A dip after the up edge at 5 us and a bump after the down edge at 15 us."""
+    def wave(t):
+        up = np.where(t > 5e-6, -dip * np.exp(-(t - 5e-6) / tau), 0)
+        down = np.where(t > 15e-6, bump * np.exp(-(t - 15e-6) / tau), 0)
+        return nominal + up + down
+    return wave
+
+
+def test_fast_edge_extremes_and_settling(tmp_path):
+    step_files(tmp_path, 'fast_edge', edge_wave(1.8, 0.3, 0.12), edge_wave(2.8, 0.1, 0.25, 1e-6))
+    out = measure.bench_fast_edge(tmp_path)
+    # the first sample after each edge is 5 ns in, 1% into a 0.5 us decay
+    assert out['min_lo_up_v'] == pytest.approx(1.5, abs=4e-3)
+    assert out['max_lo_up_v'] == pytest.approx(1.8, abs=1e-6)
+    assert out['min_lo_down_v'] == pytest.approx(1.8, abs=1e-6)
+    assert out['max_lo_down_v'] == pytest.approx(1.92, abs=2e-3)
+    assert out['min_hi_up_v'] == pytest.approx(2.7, abs=1e-3)
+    assert out['max_hi_down_v'] == pytest.approx(3.05, abs=2e-3)
+    assert out['settle_lo_up_us'] == pytest.approx(0.5 * math.log(0.3 / 0.018), abs=0.01)
+    assert out['settle_lo_down_us'] == pytest.approx(0.5 * math.log(0.12 / 0.018), abs=0.01)
+    assert out['settle_hi_up_us'] == pytest.approx(math.log(0.1 / 0.028), abs=0.01)
+    assert out['settle_hi_down_us'] == pytest.approx(math.log(0.25 / 0.028), abs=0.01)
+
+
+def test_fast_edge_picks_either_extreme_of_a_ring(tmp_path):
+    for sign in (1, -1):
+        wave = decaying_sine(15e-6, sign * 0.2, 0.4e-6, 0.2e-6)
+        step_files(tmp_path, 'fast_edge', wave, lambda t: wave(t, 2.8))
+        out = measure.bench_fast_edge(tmp_path)
+        high, low = sine_extremes(sign * 0.2, 0.4e-6, 0.2e-6)
+        assert out['max_hi_down_v'] == pytest.approx(2.8 + high, abs=1e-3)
+        assert out['min_hi_down_v'] == pytest.approx(2.8 - low, abs=1e-3)
+        assert out['min_hi_up_v'] == pytest.approx(2.8, abs=1e-6)
+
+
+def test_fast_edge_fails_unregulated_before_the_down_edge(tmp_path):
+    step_files(tmp_path, 'fast_edge', edge_wave(1.8, 0.3, 0.12),
+               lambda t: np.where((t > 11e-6) & (t < 15e-6), 2.7, 2.8))
+    with pytest.raises(measure.MeasureError, match='not regulating between 10 and 15 us'):
+        measure.bench_fast_edge(tmp_path)
+
+
+def check_missing_and_garbled(folder, bench, lo, hi, broken):
+    """The bench fails with no files, and with files whose range named by broken holds a NaN."""
+    run = getattr(measure, f'bench_{bench}')
+    with pytest.raises(measure.MeasureError, match='missing'):
+        run(folder)
+    step_files(folder, bench, lo, hi)
+    nominal = 1.8 if broken == 'lo' else 2.8
+    (folder / f'{bench}_{broken}.txt').write_text(f'0 {nominal} 0 3.3\n1e-6 nan 1e-6 3.3\n2e-6 {nominal} 2e-6 3.3\n')
+    with pytest.raises(measure.MeasureError, match='not finite'):
+        run(folder)
+
+
+def test_fast_edge_fails_on_a_missing_or_garbled_file(tmp_path):
+    check_missing_and_garbled(tmp_path, 'fast_edge', edge_wave(1.8, 0.3, 0.12), edge_wave(2.8, 0.1, 0.25), 'hi')
 
 
 def range_wave(t, edge, start, end, under, tau):
@@ -632,10 +762,11 @@ def test_no_vddl_fails_in_the_other_range_or_without_range_h(tmp_path):
         measure.bench_no_vddl(tmp_path)
 
 
-def loop_files(folder, kick_base=None):
+def loop_files(folder, kick_base=None, zeta_v2=0.3, zeta_v1=0.5):
     f = np.logspace(2, 8, 121)
     loop = integrator_and_pole(f)
-    t = np.arange(0, 40e-6, 10e-9)
+    kick = measure.KICK
+    t = np.union1d(np.arange(0, kick + 20e-6, 10e-9), np.arange(kick - 0.1e-6, kick + 4e-6, 1e-9))
     for r, nominal in ((0, 1.8), (1, 2.8)):
         for il in ('50u', '2m'):
             (folder / f'loop_op_{r}_{il}.txt').write_text(f'v(vout) = {nominal}\nv(vin) = 3.3\n')
@@ -644,35 +775,73 @@ def loop_files(folder, kick_base=None):
             # the deck saves the current of the injection source, the opposite of iy
             write(folder / f'loop_main_i_{r}_{il}.txt', (f, -iy.real, -iy.imag))
             base = nominal if kick_base is None else kick_base
-            write_output(folder / f'loop_kick_{r}_{il}.txt', t, base + ring(0.5, t, 20e-6))
+            v1 = 1.2 + damped(t, kick + 0.02e-6, zeta_v1, 12.5e6) + slow_trend(t, kick + 0.02e-6)
+            v2 = 2.0 + damped(t, kick + 0.02e-6, zeta_v2, 12.5e6) + slow_trend(t, kick + 0.02e-6)
+            write_output(folder / f'loop_kick_{r}_{il}.txt', t, base + ring(0.5, t, kick), 3.3, v1, v2)
 
 
-def test_loop_bench_reads_margins_and_kicks(tmp_path):
+def test_loop_bench_reads_margins_kicks_and_damping(tmp_path):
     loop_files(tmp_path)
     out = measure.bench_loop(tmp_path)
     assert out['pm_lo_light_deg'] == pytest.approx(90 - math.degrees(math.atan(INTEGRATOR_FC / 1e6)), abs=0.5)
     assert out['fc_hi_full_khz'] == pytest.approx(INTEGRATOR_FC / 1e3, rel=0.005)
     assert out['kick_hi_light_ratio'] == pytest.approx(math.exp(-0.5 * math.pi / math.sqrt(0.75)), rel=0.02)
+    assert out['damp_lo_full_v2'] == pytest.approx(0.3, rel=0.02)
+    assert out['damp_hi_light_v1'] == pytest.approx(0.5, rel=0.02)
+    assert out['ring_hi_full_v2_mhz'] == pytest.approx(12.5, rel=0.02)
+    assert len([key for key in out if key.startswith('damp_')]) == 8
     assert not any(key.startswith('local_') for key in out)
 
 
+def test_loop_bench_keeps_each_node_to_its_damping(tmp_path):
+    for zeta_v2, zeta_v1 in ((0.25, 0.6), (0.6, 0.25)):
+        loop_files(tmp_path, zeta_v2=zeta_v2, zeta_v1=zeta_v1)
+        out = measure.bench_loop(tmp_path)
+        for name in ('lo', 'hi'):
+            for load in ('light', 'full'):
+                assert out[f'damp_{name}_{load}_v2'] == pytest.approx(zeta_v2, rel=0.02)
+                assert out[f'damp_{name}_{load}_v1'] == pytest.approx(zeta_v1, rel=0.02)
+
+
+def test_loop_bench_leaves_out_a_damping_without_a_ring(tmp_path, capsys):
+    loop_files(tmp_path)
+    t, v, (v1, v2) = measure.read_output(tmp_path / 'loop_kick_1_2m.txt', extra=2)
+    start = measure.KICK + 0.02e-6
+    v2 = 2.0 - 1e-4 * np.exp(-np.clip(t - start, 0, None) / 80e-9) * (t >= start)
+    write_output(tmp_path / 'loop_kick_1_2m.txt', t, v, 3.3, v1, v2)
+    out = measure.bench_loop(tmp_path)
+    assert 'damp_hi_full_v2' not in out
+    assert 'hi_full: v2: no ring' in capsys.readouterr().out
+    assert out['damp_hi_full_v1'] == pytest.approx(0.5, rel=0.02)
+
+
+def test_loop_bench_fails_without_the_node_columns(tmp_path):
+    loop_files(tmp_path)
+    t = np.arange(0, measure.KICK + 20e-6, 10e-9)
+    write_output(tmp_path / 'loop_kick_0_2m.txt', t, 1.8 + ring(0.5, t, measure.KICK))
+    with pytest.raises(measure.MeasureError, match='columns'):
+        measure.bench_loop(tmp_path)
+
+
 def test_loop_bench_fails_the_kick_of_an_output_off_regulation(tmp_path):
-    # 2.3 V is 28% above 1.8 V: every kick reads 1 and no margin is printed
+    # 2.3 V is 28% above 1.8 V: every kick reads 1 and no margin or damping is printed
     loop_files(tmp_path, kick_base=2.3)
     out = measure.bench_loop(tmp_path)
     for name in ('lo', 'hi'):
         for load in ('light', 'full'):
             assert out[f'kick_{name}_{load}_ratio'] == 1.0
             assert f'pm_{name}_{load}_deg' not in out
+            assert f'damp_{name}_{load}_v2' not in out
 
 
 def test_loop_bench_fails_the_kick_of_an_oscillating_output(tmp_path):
     loop_files(tmp_path)
-    t = np.arange(0, 40e-6, 10e-9)
-    write_output(tmp_path / 'loop_kick_0_50u.txt', t, 1.8 * (1 + 0.15 * np.sin(2 * np.pi * 1e6 * t)))
+    t, _, (v1, v2) = measure.read_output(tmp_path / 'loop_kick_0_50u.txt', extra=2)
+    write_output(tmp_path / 'loop_kick_0_50u.txt', t, 1.8 * (1 + 0.15 * np.sin(2 * np.pi * 1e6 * t)), 3.3, v1, v2)
     out = measure.bench_loop(tmp_path)
     assert out['kick_lo_light_ratio'] == 1.0
     assert 'pm_lo_light_deg' not in out
+    assert 'damp_lo_light_v1' not in out
     assert out['kick_hi_light_ratio'] < 0.3
 
 
@@ -693,12 +862,14 @@ def test_garbled_file_fails(tmp_path):
         measure.bench_yield(tmp_path)
 
 
-def noise_files(folder, devices):
+def noise_files(folder, devices, light=1e-7, full=1e-7):
     f = np.logspace(1, 5, 41)
     for name, nominal in (('lo', 1.8), ('hi', 2.8)):
-        (folder / f'noise_op_{name}.txt').write_text(f'v(vout) = {nominal}\nv(vin) = 3.3\n')
-        write(folder / f'noise_{name}.txt', (f, np.full_like(f, 1e-7)))
-        (folder / f'noise_{name}_devices.txt').write_text(devices)
+        for load, density in (('light', light), ('full', full)):
+            point = f'{name}_{load}'
+            (folder / f'noise_op_{point}.txt').write_text(f'v(vout) = {nominal}\nv(vin) = 3.3\n')
+            write(folder / f'noise_{point}.txt', (f, np.full_like(f, density)))
+            (folder / f'noise_{point}_devices.txt').write_text(devices)
 
 
 def test_noise_devices_file_must_hold_its_total(tmp_path):
@@ -712,7 +883,25 @@ def test_noise_counts_nan_devices(tmp_path):
                           'onoise_total.m.xdut.xsw.msky130_fd_pr__nfet_g5v0d10v5.id = -nan\n')
     out = measure.bench_noise(tmp_path)
     assert out['bad_devices'] == 1
-    assert out['vn_lo_uvrms'] > 1e6 * 1e-7 * math.sqrt(1e5 - 10)
+    assert out['vn_lo_worst_uvrms'] > 1e6 * 1e-7 * math.sqrt(1e5 - 10)
+
+
+def test_noise_of_a_white_density(tmp_path):
+    # 100 nV/sqrt(Hz) over 10 Hz to 100 kHz is 31.62 uVrms, and the divider adds 13.19 uVrms at 1.8 V
+    noise_files(tmp_path, 'onoise_total = 3e-5\n')
+    out = measure.bench_noise(tmp_path)
+    assert out['vn_lo_light_uvrms'] == pytest.approx(math.hypot(31.62, 13.19), rel=0.01)
+    assert out['vn_lo_full_uvrms'] == pytest.approx(out['vn_lo_light_uvrms'], rel=1e-9)
+    assert out['vn_hi_light_uvrms'] > out['vn_lo_light_uvrms']
+
+
+@pytest.mark.parametrize('light, full, worse', [(3e-7, 1e-7, 'light'), (1e-7, 3e-7, 'full')])
+def test_noise_takes_the_worse_load(tmp_path, light, full, worse):
+    noise_files(tmp_path, 'onoise_total = 3e-5\n', light, full)
+    out = measure.bench_noise(tmp_path)
+    for name in ('lo', 'hi'):
+        assert out[f'vn_{name}_worst_uvrms'] == out[f'vn_{name}_{worse}_uvrms']
+    assert out['vn_lo_worst_uvrms'] == pytest.approx(math.hypot(94.87, 13.19), rel=0.01)
 
 
 def test_noise_divider_estimate_of_21_units_of_10_kohm(tmp_path):
@@ -725,8 +914,23 @@ def test_noise_divider_estimate_of_21_units_of_10_kohm(tmp_path):
 
 def test_noise_fails_on_an_operating_point_above_vin(tmp_path):
     noise_files(tmp_path, 'onoise_total = 3e-5\n')
-    (tmp_path / 'noise_op_hi.txt').write_text('v(vout) = 2.8\nv(vin) = 2.7\n')
+    (tmp_path / 'noise_op_hi_full.txt').write_text('v(vout) = 2.8\nv(vin) = 2.7\n')
     with pytest.raises(measure.MeasureError):
+        measure.bench_noise(tmp_path)
+
+
+@pytest.mark.parametrize('point', ['lo_light', 'hi_full'])
+def test_noise_fails_on_a_missing_or_garbled_load(tmp_path, point):
+    noise_files(tmp_path, 'onoise_total = 3e-5\n')
+    (tmp_path / f'noise_{point}.txt').unlink()
+    with pytest.raises(measure.MeasureError, match='missing'):
+        measure.bench_noise(tmp_path)
+    (tmp_path / f'noise_{point}.txt').write_text('10 1e-7\n100 oops\n1000 1e-7\n')
+    with pytest.raises(measure.MeasureError, match='unreadable'):
+        measure.bench_noise(tmp_path)
+    f = np.logspace(1, 4, 31)
+    write(tmp_path / f'noise_{point}.txt', (f, np.full_like(f, 1e-7)))
+    with pytest.raises(measure.MeasureError, match='does not span'):
         measure.bench_noise(tmp_path)
 
 
@@ -1034,3 +1238,34 @@ def test_noise_density_fails_on_a_zero_or_short_spectrum(tmp_path):
     write(tmp_path / 'noise_density_lo.txt', (f, np.full_like(f, 1e-7)))
     with pytest.raises(measure.MeasureError, match='outside the sweep'):
         measure.bench_noise_density(tmp_path)
+
+
+def supply_wave(nominal, dip, bump):
+    """A dip after the VIN edge at 10 us and a bump after the one at 20 us."""
+    def wave(t):
+        down = np.where(t > 10e-6, -dip * np.exp(-np.clip(t - 10e-6, 0, None) / 1e-6), 0)
+        up = np.where(t > 20e-6, bump * np.exp(-np.clip(t - 20e-6, 0, None) / 1e-6), 0)
+        return nominal + down + up
+    return wave
+
+
+def test_supply_edge_takes_the_larger_excursion_either_way(tmp_path):
+    step_files(tmp_path, 'supply_edge', supply_wave(1.8, 0.025, 0.010), supply_wave(2.8, 0.010, 0.040))
+    out = measure.bench_supply_edge(tmp_path)
+    assert out['dev_lo_mv'] == pytest.approx(25.0, abs=0.2)
+    assert out['dev_hi_mv'] == pytest.approx(40.0, abs=0.2)
+    step_files(tmp_path, 'supply_edge', supply_wave(1.8, 0.010, 0.025), supply_wave(2.8, 0.040, 0.010))
+    out = measure.bench_supply_edge(tmp_path)
+    assert out['dev_lo_mv'] == pytest.approx(25.0, abs=0.2)
+    assert out['dev_hi_mv'] == pytest.approx(40.0, abs=0.2)
+
+
+def test_supply_edge_fails_when_not_settled_before_the_edge(tmp_path):
+    step_files(tmp_path, 'supply_edge', lambda t: 1.8 + 0.01 * np.sin(2 * np.pi * t / 4e-6),
+               supply_wave(2.8, 0.01, 0.01))
+    with pytest.raises(measure.MeasureError, match='not settled'):
+        measure.bench_supply_edge(tmp_path)
+
+
+def test_supply_edge_fails_on_a_missing_or_garbled_file(tmp_path):
+    check_missing_and_garbled(tmp_path, 'supply_edge', supply_wave(1.8, 0.01, 0.01), supply_wave(2.8, 0.01, 0.01), 'lo')

@@ -14,6 +14,9 @@ C {iopin.sym} -900 -220 0 0 {name=p7 lab=v1}
 C {iopin.sym} -900 -190 0 0 {name=p8 lab=VOUT}
 C {ipin.sym} -900 -160 0 0 {name=p9 lab=d}
 C {ipin.sym} -900 -130 0 0 {name=p10 lab=ready}
+C {opin.sym} -900 -100 0 0 {name=p11 lab=hi}
+C {opin.sym} -900 -70 0 0 {name=p12 lab=lo}
+T {hi and lo go out to ldo_fast, which stands aside while the window sinks or pushes} -900 -40 0 0 0.25 0.25 {}
 T {ldo_clamp: output window, sinks VOUT when high and pushes v1 when low} -900 -620 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -400 0 0 {name=M1 W=4 L=4 nf=1 mult=1}
 C {lab_pin.sym} 20 -370 0 1 {name=l1 sig_type=std_logic lab=ctail}

@@ -13,7 +13,9 @@ capacitors have a fixed part and a part that the range bit switches in for the 1
 amplifier's tail follows the load through a small copy of the pass device, so gm1 is low at light load,
 where the loop margin is tight, and high at 2 mA, where PSRR is wanted. A window comparator (ldo_clamp)
 sinks VOUT when fb is well above VREF and pushes v1 when it is well below, which carries the loop through
-fast load edges and range changes without wind-up.
+load edges of 1 us and range changes without wind-up. For faster edges a fast path (ldo_fast) sees VOUT
+through two small capacitors and, once VOUT moves faster than about 0.125 V/us, pulls the pass gate and
+pushes v1 within tens of nanoseconds, so a 100 ns edge from 0.05 to 2 mA stays within 10% of the output.
 
 ```
  VREF ──►(+) ldo_ea ──v1──► ldo_gain ──v2──► ldo_pass ──┬──► VOUT ── ldo_cout (400 pF)
@@ -21,6 +23,7 @@ fast load edges and range changes without wind-up.
                 │   │  └── tail follows v2 ◄──────┘     │
                 │   └─ mirror ◄── current buffer ◄── outer Cm1 (ldo_comp, switched)
                 ├─ ldo_clamp: sink on VOUT, push and pull on v1 outside a window around VREF
+                ├─ ldo_fast: VOUT slew detectors, pull on v2 and push on v1 for fast edges
                 └────────── fb ◄── ldo_divider (taps by range) ◄──┘
  ldo_bias ──► pbias, nbias; start-up; VIN-ready hold of v1 and the pass gate
  RANGE (VDDL logic) ──► ldo_level_shifter ──► range_h, range_hb ──► divider taps, Cm1 and Cm2 switches
@@ -28,105 +31,128 @@ fast load edges and range changes without wind-up.
 
 ## Results
 
-Figures from `signoff run signoff/orr_dual_range_ldo.toml` (kind models) at tt, ss_cold and ff_hot and at the VIN, VDDL and temperature ends each row names. The core (ldo_ea, ldo_gain, ldo_comp, ldo_clamp) runs as its capacitance-extracted layout, and the outer leaves as schematic netlists with estimated wire loads on every net, so every figure below is on the extracted core. "Worst" is the worst value over those conditions, and "Where" the condition that gave it. The table is copied from that run's `spec/table.md`, where signoff's status reads "on the schematic" for rows that also involve the schematic leaves. The rows that begin "model" and the load-step row of the SystemVerilog model compare the model with the transistors at each corner. The drawn core itself is judged by `signoff run signoff/ldo_core.toml` (kind analog): DRC and LVS clean, 29,455 um2 and 2,075 fF of wiring, as the Verification document records in its section Drawn core.
+Figures from `signoff run signoff/orr_dual_range_ldo.toml` (kind models) at tt, ss_cold and ff_hot and at the VIN, VDDL and temperature ends each row names. The core (ldo_ea, ldo_gain, ldo_comp, ldo_clamp, ldo_fast) runs as its capacitance-extracted layout, and the outer leaves as schematic netlists with estimated wire loads on every net, so every figure below is on the extracted core. "Worst" is the worst value over those conditions, and "Where" the condition that gave it. The table is copied from the `spec/table.md` of that run of the `.ci/run` of a clean clone of commit 86ed95e (2026-12-23, 8 cores), where signoff's status reads "on the schematic" for rows that also involve the schematic leaves. The rows that begin "model" and the load-step row of the SystemVerilog model compare the model with the transistors at each corner. The drawn core itself is judged by `signoff run signoff/ldo_core.toml` (kind analog): DRC and LVS clean, 51,537 um2 and 3,454 fF of wiring, as the Verification document records in its section Drawn core.
 
 For the figures a user of the IP looks for (line and load regulation, dropout, drift, supply current against load, PSRR and noise against frequency, start-up) with their minimum, typical and maximum, the source and run of each, the area and the curves, see the orr_dual_range_ldo datasheet, section Electrical characteristics, which `make datasheet` writes from the latest signoff run.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| 1.8 V range: worst output error from 1.8 V, 0.05 to 2 mA | at most 2 | 0.40245 | % | ss_cold temp=85 vdd=3.6 | met on the schematic |
-| 2.8 V range: worst output error from 2.8 V, 0.05 to 2 mA | at most 2 | 0.2975 | % | ff_hot temp=85 vdd=3.6 | met on the schematic |
-| 2.8 V range at VIN 3.1 V and 2 mA: output error of every mismatch run | at most 2.5 | 1.1439 | % | ss_cold temp=-20 vdd=3.1 sample 39 | met on the schematic |
-| phase margin, 1.8 V range, 0.05 mA | at least 50 | 71.814 | deg | ff_hot temp=85 vdd=3.6 | met on the schematic |
-| phase margin, 1.8 V range, 2 mA | at least 50 | 88.127 | deg | ff_hot temp=85 vdd=3.1 | met on the schematic |
-| phase margin, 2.8 V range, 0.05 mA | at least 50 | 78.408 | deg | ff_hot temp=85 vdd=3.1 | met on the schematic |
-| phase margin, 2.8 V range, 2 mA | at least 50 | 90.052 | deg | ff_hot temp=85 vdd=3.1 | met on the schematic |
-| gain margin, 1.8 V range, 0.05 mA | at least 10 | 44.959 | dB | ff_hot temp=-20 vdd=3.6 | met on the schematic |
-| gain margin, 1.8 V range, 2 mA | at least 10 | 23.059 | dB | ff_hot temp=-20 vdd=3.6 | met on the schematic |
-| gain margin, 2.8 V range, 0.05 mA | at least 10 | 36.448 | dB | ff_hot temp=-20 vdd=3.6 | met on the schematic |
-| gain margin, 2.8 V range, 2 mA | at least 10 | 22.245 | dB | ff_hot temp=-20 vdd=3.6 | met on the schematic |
-| 1.8 V range: output deviation, 0.05 to 2 mA in 10 us | at most 200 | 39.62 | mV | ss_cold temp=85 | met on the schematic |
-| 1.8 V range: output deviation, 2 to 0.05 mA in 10 us | at most 200 | 46.689 | mV | ss_cold temp=85 | met on the schematic |
-| 2.8 V range: output deviation, 0.05 to 2 mA in 10 us | at most 200 | 34.863 | mV | ss_cold temp=85 | met on the schematic |
-| 2.8 V range: output deviation, 2 to 0.05 mA in 10 us | at most 200 | 42.384 | mV | ss_cold temp=85 | met on the schematic |
-| PSRR at 10 kHz, 2 mA, VIN 3.3 V, 2.8 V range | at least 30 | 33.189 | dB | ss_cold temp=85 vdd=3.3 | met on the schematic |
-| 1.8 V to 2.8 V range change at 0.05 mA: time to stay within 1% of 2.8 V | at most 20 | 5.4188 | us | ss_cold temp=-20 vdd=3.1 vddl=1.98 | met on the schematic |
-| 1.8 V to 2.8 V range change at 0.05 mA: highest output | at most 3 | 2.7979 | V | ss_cold temp=-20 vdd=3.1 vddl=1.62 | met on the schematic |
-| supply current at no load, taken from a transient | at most 80 | 65.185 | uA | tt | met on the schematic |
-| whole regulator at typical: worst settled error through load steps in both ranges and a range change | at most 2 | 0.098353 | % | tt | met on the schematic |
-| power-up from a VIN ramp with its self-biased bias: output error at the end, 1.8 V range | at most 2 | 0.18417 | % | ff_hot temp=85 | met on the schematic |
-| power-up from a VIN ramp with its self-biased bias: output error at the end, 2.8 V range | at most 2 | 0.1993 | % | ff_hot temp=85 | met on the schematic |
-| load-step deviation of the SystemVerilog model against the transistors, worst of the four steps | at most 20 | 6.5066 | % | ff_hot | met on the schematic |
-| PSRR at 1 MHz, 2 mA, 1.8 V range | at least 20 | 5.7207 | dB | ff_hot | missed on the schematic (stretch) |
-| PSRR at 1 MHz, 2 mA, 2.8 V range | at least 20 | 2.8417 | dB | ss_cold | missed on the schematic (stretch) |
-| output noise from .noise, 10 Hz to 100 kHz, 2 mA, 1.8 V range, noiseless reference | at most 100 | 88.608 | uVrms | ff_hot | met on the schematic (stretch) |
-| output noise from .noise, 10 Hz to 100 kHz, 2 mA, 2.8 V range, noiseless reference | at most 100 | 137.2 | uVrms | ff_hot | missed on the schematic (stretch) |
+| 1.8 V range: worst output error from 1.8 V, 0.05 to 2 mA | at most 2 | 0.39881 | % | ss_cold temp=85 vdd=3.6 | met on the schematic |
+| 2.8 V range: worst output error from 2.8 V, 0.05 to 2 mA | at most 2 | 0.24281 | % | ff_hot temp=85 vdd=3.6 | met on the schematic |
+| 2.8 V range at VIN 3.1 V and 2 mA: output error of every mismatch run | at most 2.5 | 0.91979 | % | ss_cold temp=85 vdd=3.1 sample 21 | met on the schematic |
+| phase margin, 1.8 V range, 0.05 mA | at least 50 | 74.233 | deg | ff_hot temp=85 vdd=3.6 | met on the schematic |
+| phase margin, 1.8 V range, 2 mA | at least 50 | 89.259 | deg | ff_hot temp=85 vdd=3.1 | met on the schematic |
+| phase margin, 2.8 V range, 0.05 mA | at least 50 | 83.411 | deg | ff_hot temp=85 vdd=3.1 | met on the schematic |
+| phase margin, 2.8 V range, 2 mA | at least 50 | 90.843 | deg | ff_hot temp=85 vdd=3.1 | met on the schematic |
+| gain margin, 1.8 V range, 0.05 mA | at least 10 | 47.572 | dB | tt temp=-20 vdd=3.1 | met on the schematic |
+| gain margin, 1.8 V range, 2 mA | at least 10 | 25.249 | dB | ff_hot temp=-20 vdd=3.6 | met on the schematic |
+| gain margin, 2.8 V range, 0.05 mA | at least 10 | 37.532 | dB | ff_hot temp=-20 vdd=3.6 | met on the schematic |
+| gain margin, 2.8 V range, 2 mA | at least 10 | 27.045 | dB | ff_hot temp=-20 vdd=3.6 | met on the schematic |
+| 1.8 V range: output deviation, 0.05 to 2 mA in 10 us | at most 200 | 42.458 | mV | ss_cold temp=85 | met on the schematic |
+| 1.8 V range: output deviation, 2 to 0.05 mA in 10 us | at most 200 | 51.088 | mV | ss_cold temp=85 | met on the schematic |
+| 2.8 V range: output deviation, 0.05 to 2 mA in 10 us | at most 200 | 30.801 | mV | ss_cold temp=85 | met on the schematic |
+| 2.8 V range: output deviation, 2 to 0.05 mA in 10 us | at most 200 | 39.769 | mV | ss_cold temp=85 | met on the schematic |
+| PSRR at 10 kHz, 2 mA, VIN 3.3 V, 2.8 V range | at least 30 | 33.145 | dB | ss_cold temp=85 vdd=3.3 | met on the schematic |
+| 1.8 V to 2.8 V range change at 0.05 mA: time to stay within 1% of 2.8 V | at most 20 | 6.1027 | us | ss_cold temp=-20 vdd=3.1 vddl=1.98 | met on the schematic |
+| 1.8 V to 2.8 V range change at 0.05 mA: highest output | at most 3 | 2.7982 | V | ss_cold temp=-20 vdd=3.1 vddl=1.62 | met on the schematic |
+| supply current at no load, taken from a transient | at most 80 | 78.177 | uA | tt | met on the schematic |
+| whole regulator at typical: worst settled error through load steps in both ranges and a range change | at most 2 | 0.084044 | % | tt | met on the schematic |
+| power-up from a VIN ramp with its self-biased bias: output error at the end, 1.8 V range | at most 2 | 0.13318 | % | ff_hot temp=85 | met on the schematic |
+| power-up from a VIN ramp with its self-biased bias: output error at the end, 2.8 V range | at most 2 | 0.15102 | % | ff_hot temp=85 | met on the schematic |
+| load-step deviation of the SystemVerilog model against the transistors, worst of the four steps | at most 20 | 11.127 | % | ff_hot | met on the schematic |
+| PSRR at 1 MHz, 2 mA, 1.8 V range | at least 20 | 5.0275 | dB | ff_hot | missed on the schematic (stretch) |
+| PSRR at 1 MHz, 2 mA, 2.8 V range | at least 20 | 2.85 | dB | ss_cold | missed on the schematic (stretch) |
+| output noise from .noise, 10 Hz to 100 kHz, worst of 0.05 and 2 mA, 1.8 V range, noiseless reference | at most 100 | 92.941 | uVrms | ff_hot | met on the schematic (stretch) |
+| output noise from .noise, 10 Hz to 100 kHz, worst of 0.05 and 2 mA, 2.8 V range, noiseless reference | at most 100 | 140.5 | uVrms | ff_hot | missed on the schematic (stretch) |
 | pass device alone: current at VSD 0.24 V and VSG 2.4 V (dropout in the 2.8 V range at VIN 3.1 V) | at least 2 | 2.7667 | mA | ss_cold temp=85 vdd=3.1 | met on the schematic |
 | pass device alone: gm at 2 mA with VOUT at 1.8 V | at most 8 | 7.6556 | mS | ff_hot temp=-20 vdd=3.6 | met on the schematic |
 | pass device alone: gm at 2 mA with VOUT at 2.8 V | at most 8 | 6.7835 | mS | ff_hot temp=-20 vdd=3.6 | met on the schematic |
 | pass device alone: gate capacitance at 1 MHz at the dropout point, with its wire load | at most 1 | 0.2723 | pF | ff_hot temp=-20 vdd=3.1 | met on the schematic |
-| divider with the amplifier input as load: fb pole in the 1.8 V range, res_xhigh_po temperature coefficient restored | at least 7 | 9.4955 | MHz | ss_cold temp=-20 | met on the schematic |
-| divider with the amplifier input as load: fb pole in the 2.8 V range, res_xhigh_po temperature coefficient restored | at least 7 | 7.2168 | MHz | ss_cold temp=-20 | met on the schematic |
-| divider ratio error in the 1.8 V range, sigma over the mismatch runs | at most 0.15 | 0.058714 | % | tt, sigma of 40 samples | met on the schematic |
-| divider ratio error in the 2.8 V range, sigma over the mismatch runs | at most 0.15 | 0.095147 | % | tt, sigma of 40 samples | met on the schematic |
+| divider with the amplifier input as load: fb pole in the 1.8 V range, res_xhigh_po temperature coefficient restored | at least 7 | 9.8338 | MHz | ss_cold temp=-20 | met on the schematic |
+| divider with the amplifier input as load: fb pole in the 2.8 V range, res_xhigh_po temperature coefficient restored | at least 7 | 7.8843 | MHz | ss_cold temp=-20 | met on the schematic |
+| divider ratio error in the 1.8 V range, sigma over the mismatch runs | at most 0.15 | 0.051296 | % | tt, sigma of 40 samples | met on the schematic |
+| divider ratio error in the 2.8 V range, sigma over the mismatch runs | at most 0.15 | 0.085717 | % | tt, sigma of 40 samples | met on the schematic |
 | range latch toward range 1: NMOS over PMOS current with the node at VIN/2 | at least 5 | 10.301 |  | ss_cold temp=-20 vdd=3.6 vddl=1.62 | met on the schematic |
 | range latch toward range 0: NMOS over PMOS current with the node at VIN/2 | at least 5 | 18.243 |  | ss_cold temp=-20 vdd=3.6 vddl=1.62 | met on the schematic |
 | level shifter with its switch loads: delay from RANGE rising to range_h | at least 1.5, at most 4 | 1.7788 | us | ff_hot temp=-20 vdd=3.6 | met on the schematic |
 | level shifter with its switch loads: delay from RANGE falling to range_h | at least 1.5, at most 4 | 1.6491 | us | ff_hot temp=-20 vdd=3.6 | met on the schematic |
 | level shifter with its switch loads: lowest range_hb under a 1 us RANGE pulse | at least 2.8 | 3.1 | V | ff_hot temp=-20 vdd=3.1 | met on the schematic |
-| 1.8 V range: output peak on a 10 us VIN ramp | at most 1.98 | 1.7997 | V | ss_cold temp=85 | met on the schematic |
-| 1.8 V range: output peak on a 100 us VIN ramp | at most 1.98 | 1.8134 | V | tt temp=85 | met on the schematic |
-| 2.8 V range: output peak on a 10 us VIN ramp | at most 3 | 2.8367 | V | ff_hot temp=-20 | met on the schematic |
-| 2.8 V range: output peak on a 100 us VIN ramp | at most 3 | 2.81 | V | tt temp=-20 | met on the schematic |
-| power-up with VDDL held at 0: output peak | at most 1.98 | 1.7991 | V | ss_cold | met on the schematic |
-| VDDL and RANGE fall from 1 while VIN stays: output afterwards | at most 1.98 | 1.7991 | V | ss_cold | met on the schematic |
-| power-up with RANGE left open: output peak | at most 1.98 | 1.7991 | V | ss_cold | met on the schematic |
-| 1.8 V range: output peak under RANGE pulses of 50 ns to 1 us | at most 1.98 | 1.7991 | V | ss_cold temp=-20 | met on the schematic |
-| 1.8 V range, 0.05 mA: next peak over first peak after a 1 uA, 20 ns load kick | at most 0.2 | 0.17205 |  | ff_hot temp=85 vdd=3.6 | met on the schematic |
-| 1.8 V range, 2 mA: next peak over first peak after a 1 uA, 20 ns load kick | at most 0.2 | 0.15966 |  | tt temp=-20 vdd=3.6 | met on the schematic |
-| 2.8 V range, 0.05 mA: next peak over first peak after a 1 uA, 20 ns load kick | at most 0.2 | 0.19248 |  | ff_hot temp=85 vdd=3.1 | met on the schematic |
-| 2.8 V range, 2 mA: next peak over first peak after a 1 uA, 20 ns load kick | at most 0.2 | 0.17014 |  | tt temp=-20 vdd=3.6 | met on the schematic |
+| 1.8 V range: output peak on a 10 us VIN ramp | at most 1.98 | 1.7995 | V | ss_cold temp=-20 | met on the schematic |
+| 1.8 V range: output peak on a 100 us VIN ramp | at most 1.98 | 1.8159 | V | tt temp=85 | met on the schematic |
+| 2.8 V range: output peak on a 10 us VIN ramp | at most 3 | 2.7983 | V | ss_cold temp=-20 | met on the schematic |
+| 2.8 V range: output peak on a 100 us VIN ramp | at most 3 | 2.8103 | V | tt temp=85 | met on the schematic |
+| power-up with VDDL held at 0: output peak | at most 1.98 | 1.7995 | V | ss_cold | met on the schematic |
+| VDDL and RANGE fall from 1 while VIN stays: output afterwards | at most 1.98 | 1.7993 | V | ss_cold | met on the schematic |
+| power-up with RANGE left open: output peak | at most 1.98 | 1.7995 | V | ss_cold | met on the schematic |
+| 1.8 V range: output peak under RANGE pulses of 50 ns to 1 us | at most 1.98 | 1.7993 | V | ss_cold temp=-20 | met on the schematic |
+| 1.8 V range, 0.05 mA: next peak over first peak after a 1 uA, 20 ns load kick | at most 0.2 | 0.1614 |  | ff_hot temp=85 vdd=3.6 | met on the schematic |
+| 1.8 V range, 2 mA: next peak over first peak after a 1 uA, 20 ns load kick | at most 0.2 | 0.1089 |  | ff_hot temp=-20 vdd=3.6 | met on the schematic |
+| 2.8 V range, 0.05 mA: next peak over first peak after a 1 uA, 20 ns load kick | at most 0.2 | 0.19459 |  | ff_hot temp=85 vdd=3.1 | met on the schematic |
+| 2.8 V range, 2 mA: next peak over first peak after a 1 uA, 20 ns load kick | at most 0.2 | 0.09164 |  | ff_hot temp=-20 vdd=3.6 | met on the schematic |
+| 1.8 V range, 0.05 mA: damping ratio of the least damped ring at v2 after the 1 uA kick, fitted | at least 0.4 | 0.68202 |  | ss_cold temp=85 vdd=3.1 | met on the schematic |
+| 1.8 V range, 0.05 mA: damping ratio of the least damped ring at v1 after the 1 uA kick, fitted | at least 0.4 | 0.67349 |  | ss_cold temp=-20 vdd=3.6 | met on the schematic |
+| 1.8 V range, 2 mA: damping ratio of the least damped ring at v2 after the 1 uA kick, fitted | at least 0.4 | 0.53695 |  | ff_hot temp=-20 vdd=3.6 | met on the schematic |
+| 1.8 V range, 2 mA: damping ratio of the least damped ring at v1 after the 1 uA kick, fitted | at least 0.4 | 0.54343 |  | ff_hot temp=-20 vdd=3.6 | met on the schematic |
+| 2.8 V range, 0.05 mA: damping ratio of the least damped ring at v2 after the 1 uA kick, fitted | at least 0.4 | 0.53328 |  | ff_hot temp=85 vdd=3.1 | met on the schematic |
+| 2.8 V range, 0.05 mA: damping ratio of the least damped ring at v1 after the 1 uA kick, fitted | at least 0.4 | 0.53716 |  | ff_hot temp=85 vdd=3.1 | met on the schematic |
+| 2.8 V range, 2 mA: damping ratio of the least damped ring at v2 after the 1 uA kick, fitted | at least 0.4 | 0.57198 |  | ff_hot temp=-20 vdd=3.6 | met on the schematic |
+| 2.8 V range, 2 mA: damping ratio of the least damped ring at v1 after the 1 uA kick, fitted | at least 0.4 | 0.57466 |  | ff_hot temp=-20 vdd=3.6 | met on the schematic |
+| PSRR at 10 kHz, 2 mA, VIN 3.1 V, 2.8 V range | at least 30 | 25.798 | dB | ss_cold temp=85 vdd=3.1 | missed on the schematic |
 | PMOS bias unit current, 1.0 uA at typical | at least 0.7, at most 1.5 | 0.76396 | uA | ss_cold temp=-20 vdd=3.1 | met on the schematic |
 | NMOS bias unit current, 1.0 uA at typical | at least 0.7, at most 1.5 | 0.77564 | uA | ss_cold temp=-20 vdd=3.1 | met on the schematic |
-| 1.8 V range: lowest output, 0.05 to 2 mA in 1 us | at least 1.62 | 1.6271 | V | ss_cold temp=85 | met on the schematic |
-| 1.8 V range: highest output, 0.05 to 2 mA in 1 us | at most 1.98 | 1.8009 | V | ss_cold temp=85 | met on the schematic |
-| 1.8 V range: time from the start of the edge to stay within 1% of 1.8 V, 0.05 to 2 mA in 1 us | at most 10 | 1.89 | us | ss_cold temp=85 | met on the schematic |
-| 1.8 V range: lowest output, 2 to 0.05 mA in 1 us | at least 1.62 | 1.7957 | V | ff_hot temp=85 | met on the schematic |
-| 1.8 V range: highest output, 2 to 0.05 mA in 1 us | at most 1.98 | 1.9309 | V | ss_cold temp=85 | met on the schematic |
-| 1.8 V range: time from the start of the edge to stay within 1% of 1.8 V, 2 to 0.05 mA in 1 us | at most 10 | 3.25 | us | ss_cold temp=85 | met on the schematic |
-| 2.8 V range: lowest output, 0.05 to 2 mA in 1 us | at least 2.52 | 2.67 | V | ss_cold temp=85 | met on the schematic |
-| 2.8 V range: highest output, 0.05 to 2 mA in 1 us | at most 3 | 2.8016 | V | ss_cold temp=85 | met on the schematic |
-| 2.8 V range: time from the start of the edge to stay within 1% of 2.8 V, 0.05 to 2 mA in 1 us | at most 10 | 2.29 | us | ss_cold temp=85 | met on the schematic |
-| 2.8 V range: lowest output, 2 to 0.05 mA in 1 us | at least 2.52 | 2.7944 | V | ff_hot temp=85 | met on the schematic |
-| 2.8 V range: highest output, 2 to 0.05 mA in 1 us | at most 3 | 2.991 | V | ss_cold temp=85 | met on the schematic |
-| 2.8 V range: time from the start of the edge to stay within 1% of 2.8 V, 2 to 0.05 mA in 1 us | at most 10 | 3.07 | us | ss_cold temp=85 | met on the schematic |
-| 2.8 V to 1.8 V range change at 0.05 mA: time to stay within 1% of 1.8 V | at most 20 | 8.634 | us | ss_cold temp=-20 | met on the schematic |
-| 2.8 V to 1.8 V range change at 0.05 mA: lowest output | at least 1.62 | 1.698 | V | ss_cold temp=-20 | met on the schematic |
-| 2.8 V to 1.8 V range change at 2 mA: time to stay within 1% of 1.8 V | at most 20 | 4.8007 | us | ss_cold temp=-20 | met on the schematic |
-| 2.8 V to 1.8 V range change at 2 mA: lowest output | at least 1.62 | 1.7754 | V | ff_hot temp=85 | met on the schematic |
-| 1.8 V to 2.8 V range change at 2 mA: time to stay within 1% of 2.8 V | at most 20 | 5.3611 | us | ss_cold temp=85 | met on the schematic |
-| 1.8 V to 2.8 V range change at 2 mA: highest output | at most 3 | 2.8016 | V | ss_cold temp=85 | met on the schematic |
-| VIN up in 1 us from an all-zero state: time for the PMOS bias unit current to stay above 90% of its final value | at most 5 | 0.99134 | us | ss_cold temp=85 | met on the schematic |
-| VIN up in 1 us from an all-zero state: time for the NMOS bias unit current to stay above 90% of its final value | at most 5 | 1.0181 | us | ss_cold temp=85 | met on the schematic |
-| VIN up in 1 us from an all-zero state: output error at the end, 1.8 V range | at most 2 | 0.18417 | % | ff_hot temp=85 | met on the schematic |
-| VIN up in 1 us from an all-zero state: output error at the end, 2.8 V range | at most 2 | 0.1993 | % | ff_hot temp=85 | met on the schematic |
+| 1.8 V range: lowest output, 0.05 to 2 mA in 1 us | at least 1.62 | 1.6973 | V | tt temp=85 | met on the schematic |
+| 1.8 V range: highest output, 0.05 to 2 mA in 1 us | at most 1.98 | 1.8016 | V | ss_cold temp=85 | met on the schematic |
+| 1.8 V range: time from the start of the edge to stay within 1% of 1.8 V, 0.05 to 2 mA in 1 us | at most 10 | 1.95 | us | ss_cold temp=85 | met on the schematic |
+| 1.8 V range: lowest output, 2 to 0.05 mA in 1 us | at least 1.62 | 1.7974 | V | ff_hot temp=85 | met on the schematic |
+| 1.8 V range: highest output, 2 to 0.05 mA in 1 us | at most 1.98 | 1.927 | V | ss_cold temp=85 | met on the schematic |
+| 1.8 V range: time from the start of the edge to stay within 1% of 1.8 V, 2 to 0.05 mA in 1 us | at most 10 | 3.53 | us | ss_cold temp=85 | met on the schematic |
+| 2.8 V range: lowest output, 0.05 to 2 mA in 1 us | at least 2.52 | 2.6925 | V | ss_cold temp=85 | met on the schematic |
+| 2.8 V range: highest output, 0.05 to 2 mA in 1 us | at most 3 | 2.8028 | V | ss_cold temp=85 | met on the schematic |
+| 2.8 V range: time from the start of the edge to stay within 1% of 2.8 V, 0.05 to 2 mA in 1 us | at most 10 | 2.21 | us | ss_cold temp=85 | met on the schematic |
+| 2.8 V range: lowest output, 2 to 0.05 mA in 1 us | at least 2.52 | 2.7958 | V | ff_hot temp=85 | met on the schematic |
+| 2.8 V range: highest output, 2 to 0.05 mA in 1 us | at most 3 | 2.9422 | V | ss_cold temp=85 | met on the schematic |
+| 2.8 V range: time from the start of the edge to stay within 1% of 2.8 V, 2 to 0.05 mA in 1 us | at most 10 | 3.01 | us | ss_cold temp=85 | met on the schematic |
+| 1.8 V range: lowest output, 0.05 to 2 mA in 100 ns | at least 1.62 | 1.6441 | V | ss_cold temp=85 | met on the schematic |
+| 1.8 V range: highest output, 0.05 to 2 mA in 100 ns | at most 1.98 | 1.8016 | V | ss_cold temp=85 | met on the schematic |
+| 1.8 V range: time from the start of the edge to stay within 1% of 1.8 V, 0.05 to 2 mA in 100 ns | at most 5 | 1.403 | us | ss_cold temp=85 | met on the schematic |
+| 1.8 V range: lowest output, 2 to 0.05 mA in 100 ns | at least 1.62 | 1.797 | V | ff_hot temp=85 | met on the schematic |
+| 1.8 V range: highest output, 2 to 0.05 mA in 100 ns | at most 1.98 | 1.9278 | V | ss_cold temp=85 | met on the schematic |
+| 1.8 V range: time from the start of the edge to stay within 1% of 1.8 V, 2 to 0.05 mA in 100 ns | at most 5 | 2.881 | us | ss_cold temp=85 | met on the schematic |
+| 2.8 V range: lowest output, 0.05 to 2 mA in 100 ns | at least 2.52 | 2.6552 | V | ss_cold temp=85 | met on the schematic |
+| 2.8 V range: highest output, 0.05 to 2 mA in 100 ns | at most 3 | 2.8028 | V | ss_cold temp=85 | met on the schematic |
+| 2.8 V range: time from the start of the edge to stay within 1% of 2.8 V, 0.05 to 2 mA in 100 ns | at most 5 | 1.559 | us | ss_cold temp=85 | met on the schematic |
+| 2.8 V range: lowest output, 2 to 0.05 mA in 100 ns | at least 2.52 | 2.7956 | V | ff_hot temp=85 | met on the schematic |
+| 2.8 V range: highest output, 2 to 0.05 mA in 100 ns | at most 3 | 2.9411 | V | ss_cold temp=85 | met on the schematic |
+| 2.8 V range: time from the start of the edge to stay within 1% of 2.8 V, 2 to 0.05 mA in 100 ns | at most 5 | 2.301 | us | ss_cold temp=85 | met on the schematic |
+| 1.8 V range, 2 mA: largest excursion of the output after VIN steps of 100 mV down and up in 50 ns | at most 40 | 43.77 | mV | ff_hot temp=85 | missed on the schematic |
+| 2.8 V range, 2 mA: largest excursion of the output after VIN steps of 100 mV down and up in 50 ns | at most 40 | 75.618 | mV | ss_cold temp=85 | missed on the schematic |
+| 2.8 V to 1.8 V range change at 0.05 mA: time to stay within 1% of 1.8 V | at most 20 | 8.632 | us | ss_cold temp=-20 | met on the schematic |
+| 2.8 V to 1.8 V range change at 0.05 mA: lowest output | at least 1.62 | 1.7325 | V | ss_cold temp=-20 | met on the schematic |
+| 2.8 V to 1.8 V range change at 2 mA: time to stay within 1% of 1.8 V | at most 20 | 5.2665 | us | ss_cold temp=-20 | met on the schematic |
+| 2.8 V to 1.8 V range change at 2 mA: lowest output | at least 1.62 | 1.7517 | V | ff_hot temp=85 | met on the schematic |
+| 1.8 V to 2.8 V range change at 2 mA: time to stay within 1% of 2.8 V | at most 20 | 5.7548 | us | ss_cold temp=85 | met on the schematic |
+| 1.8 V to 2.8 V range change at 2 mA: highest output | at most 3 | 2.8027 | V | ss_cold temp=85 | met on the schematic |
+| VIN up in 1 us from an all-zero state: time for the PMOS bias unit current to stay above 90% of its final value | at most 5 | 4.9572 | us | ss_cold temp=-20 | met on the schematic |
+| VIN up in 1 us from an all-zero state: time for the NMOS bias unit current to stay above 90% of its final value | at most 5 | 1.064 | us | ss_cold temp=85 | met on the schematic |
+| VIN up in 1 us from an all-zero state: output error at the end, 1.8 V range | at most 2 | 0.13322 | % | ff_hot temp=85 | met on the schematic |
+| VIN up in 1 us from an all-zero state: output error at the end, 2.8 V range | at most 2 | 0.15113 | % | ff_hot temp=85 | met on the schematic |
 | devices whose .noise contribution is negative or NaN, in either range | at most 0 | 7 |  | ss_cold | missed on the schematic |
-| 1.8 V range at VIN 3.1 V and 2 mA: output error of 5 mismatch runs | at most 2 | 0.74567 | % | ss_cold temp=-20 vdd=3.1 sample 2 | met on the schematic |
-| power-up with VDDL and RANGE held at 0: output peak of 5 mismatch runs | at most 1.98 | 1.8196 | V | ss_cold temp=-20 vdd=3.6 sample 2 | met on the schematic |
-| power-up with VDDL and RANGE held at 0: output error from 1.8 V at the end of 5 mismatch runs | at most 2 | 1.0868 | % | ss_cold temp=-20 vdd=3.6 sample 2 | met on the schematic |
-| 1.8 V range, 0.05 mA: kick ratio of 5 mismatch runs | at most 0.2 | 0.17812 |  | ff_hot temp=85 vdd=3.1 sample 4 | met on the schematic |
-| 2.8 V range, 0.05 mA: kick ratio of 5 mismatch runs | at most 0.2 | 0.206 |  | ff_hot temp=85 vdd=3.1 sample 4 | missed on the schematic |
-| 2.8 V range, 2 mA: kick ratio of 5 mismatch runs | at most 0.2 | 0.16629 |  | ss_cold temp=-20 vdd=3.6 sample 1 | met on the schematic |
-| 1.8 V range: lowest output, 0.05 to 2 mA in 1 us, 5 mismatch runs | at least 1.62 | 1.6115 | V | ss_cold temp=85 sample 3 | missed on the schematic |
-| 1.8 V range: highest output, 2 to 0.05 mA in 1 us, 5 mismatch runs | at most 1.98 | 1.944 | V | ss_cold temp=85 sample 2 | met on the schematic |
-| model against the transistors: time to settle within 1% after a 1.8 to 2.8 V range change at 0.05 mA | at most 20 | 11.378 | % | ss_cold | met on the schematic |
-| model against the transistors: time to settle within 1% after a 1.8 to 2.8 V range change at 2 mA | at most 20 | 4.8373 | % | ss_cold | met on the schematic |
-| model against the transistors: time to settle within 1% after a 2.8 to 1.8 V range change at 0.05 mA | at most 20 | 7.7872 | % | ss_cold | met on the schematic |
-| model against the transistors: time to settle within 1% after a 2.8 to 1.8 V range change at 2 mA | at most 20 | 3.7346 | % | ss_cold | met on the schematic |
-| model against the transistors: VIN at which the VIN-ready hold lets go, VIN ramped up in 100 us | at most 2 | 0.31295 | % | ss_cold | met on the schematic |
+| 1.8 V range at VIN 3.1 V and 2 mA: output error of 5 mismatch runs | at most 2 | 0.30009 | % | ss_cold temp=-20 vdd=3.1 sample 2 | met on the schematic |
+| power-up with VDDL and RANGE held at 0: output peak of 5 mismatch runs | at most 1.98 | 1.8053 | V | ss_cold temp=-20 vdd=3.6 sample 2 | met on the schematic |
+| power-up with VDDL and RANGE held at 0: output error from 1.8 V at the end of 5 mismatch runs | at most 2 | 0.41881 | % | ss_cold temp=-20 vdd=3.6 sample 5 | met on the schematic |
+| 1.8 V range, 0.05 mA: kick ratio of 5 mismatch runs | at most 0.2 | 0.16191 |  | ff_hot temp=85 vdd=3.1 sample 1 | met on the schematic |
+| 2.8 V range, 0.05 mA: kick ratio of 5 mismatch runs | at most 0.2 | 0.19651 |  | ff_hot temp=85 vdd=3.1 sample 5 | met on the schematic |
+| 2.8 V range, 2 mA: kick ratio of 5 mismatch runs | at most 0.2 | 0.065804 |  | ss_cold temp=-20 vdd=3.6 sample 1 | met on the schematic |
+| 1.8 V range: lowest output, 0.05 to 2 mA in 1 us, 5 mismatch runs | at least 1.62 | 1.6907 | V | ss_cold temp=85 sample 3 | met on the schematic |
+| 1.8 V range: highest output, 2 to 0.05 mA in 1 us, 5 mismatch runs | at most 1.98 | 1.9303 | V | ss_cold temp=85 sample 4 | met on the schematic |
+| model against the transistors: time to settle within 1% after a 1.8 to 2.8 V range change at 0.05 mA | at most 20 | 17.068 | % | ss_cold | met on the schematic |
+| model against the transistors: time to settle within 1% after a 1.8 to 2.8 V range change at 2 mA | at most 20 | 10.044 | % | ss_cold | met on the schematic |
+| model against the transistors: time to settle within 1% after a 2.8 to 1.8 V range change at 0.05 mA | at most 20 | 13.47 | % | ff_hot | met on the schematic |
+| model against the transistors: time to settle within 1% after a 2.8 to 1.8 V range change at 2 mA | at most 20 | 4.8127 | % | ff_hot | met on the schematic |
+| model against the transistors: VIN at which the VIN-ready hold lets go, VIN ramped up in 100 us | at most 2 | 0.31317 | % | ss_cold | met on the schematic |
 | model in Verilator against the model in Icarus Verilog: worst difference of the figures above | at most 2 | 0 | % | tt | met on the schematic |
-| model at half its time step against the model: worst difference of the figures above | at most 2 | 0.019735 | % | ff_hot | met on the schematic |
-| first-stage tail at 0.05 mA in the 1.8 V range as the model fits it: 2.5 bias units of 0.7 to 1.5 uA, and the load-following part | at least 2, at most 5 | 2.3096 | uA | ss_cold | met on the schematic |
+| model at half its time step against the model: worst difference of the figures above | at most 2 | 0.48309 | % | tt | met on the schematic |
+| first-stage tail at 0.05 mA in the 1.8 V range as the model fits it: 2.5 bias units of 0.7 to 1.5 uA, and the load-following part | at least 2, at most 5 | 4.136 | uA | ff_hot | met on the schematic |
 
 ## Using it
 
@@ -205,7 +231,7 @@ figures and the cases where the model departs from the transistors.
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells, one block a file |
-| `netlist/` | `ldo_core.spice` (amplifier, second stage, compensation and output window) and the whole IP |
+| `netlist/` | `ldo_core.spice` (amplifier, second stage, compensation, output window and fast path) and the whole IP |
 | `layout/` | `ldo_core.tcl`, the Magic script that draws the core, and `plot.py`, which renders doc/ldo_core_layout.png |
 | `benches/` | ngspice decks, one per group of rows, `measure.py`, which turns their output into figures, block benches in `blocks/`, the model's block and comparison decks in `model/`, the datasheet's in `datasheet/`, and the crossings, ramps and datasheet configurations |
 | `signoff/` | the sign-off configurations (the regulator, and the drawn core alone), the locked limits and the pending list |
