@@ -23,12 +23,14 @@ RANGES = (('lo', 0, 1.8), ('hi', 1, 2.8))
 LOADS = (('light', '50u'), ('full', '2m'))
 VREF = 1.2
 PASS_FLOOR = 1e-9
-JOBS = 3
+# ngspice runs side by side within one corner: the held-core sweeps converge slowly (most of their
+# points need gmin stepping with the kit's models), so they are split by pass gate drive and run first
+JOBS = 4
 SPREAD_LIMIT_PCT = 2.0
 HALF_STEP_NS = 0.5
 
-BLOCK_DECKS = ('core_amp.sp', 'core_gain.sp', 'core_ac.sp', 'buffer.sp', 'pass.sp', 'divider.sp', 'hold.sp',
-               'shifter.sp')
+BLOCK_DECKS = ('core_amp_1.sp', 'core_amp_2.sp', 'core_amp_3.sp', 'core_gain_1.sp', 'core_gain_2.sp',
+               'core_gain_3.sp', 'core_ac.sp', 'buffer.sp', 'pass.sp', 'divider.sp', 'hold.sp', 'shifter.sp')
 TRANSISTOR_DECKS = ('tr_load_step.sp', 'tr_range.sp', 'tr_powerup.sp')
 CASES = ('load_step_lo', 'load_step_hi', 'range_light', 'range_full', 'powerup')
 
@@ -63,6 +65,7 @@ def prepare(folder):
         f.write(top_level())
     for name in ('load.inc', 'nodeset_ip.inc'):
         shutil.copy(os.path.join(ROOT, 'benches', name), folder)
+    shutil.copy(os.path.join(DECKS, 'core_held.inc'), folder)
 
 
 def spice(folder, deck):
