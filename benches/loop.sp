@@ -39,9 +39,7 @@ xload vout 0 lctl sink_load
 * The outer local loop (VOUT, Cm1, buffer, mirror, v1, Cm2, pass device) has an unstable open-loop
 * pole pair at some corners, so no margin is read on it. The kick judges it in closed loop, where
 * VOUT shows mostly the charge step on 400 pF and the ring of the fast pair shows at v2 and v1. The
-* 2 ns step keeps about 40 points in a cycle of that 10 to 15 MHz ring. KLU solves the 2 ns
-* transients about a tenth faster than the default solver, to within nanovolts.
-.option klu
+* 2 ns step keeps about 40 points in a cycle of that 10 to 15 MHz ring.
 .control
 set num_threads=1
 foreach r 0 1

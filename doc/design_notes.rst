@@ -451,3 +451,14 @@ attempts, each on the extracted core at that point:
 
 The row stays open at 25.8 dB. It needs a second stage that lets v2 follow VIN without leaning on a small
 Cm2, or more pass device, whose own rows hold it where it is for the loop's sake.
+
+Loop operating point with the KLU solver
+----------------------------------------
+Solving the loop bench with ngspice's KLU solver in place of its default one made the 2 ns transients
+about a tenth faster and moved no figure by more than a few nanovolts at ff_hot, -20 C, 3.6 V. In the
+clean-clone run of 8de42af, though, mismatch sample 5 at ff_hot, 85 C, VIN 3.1 V found its operating
+point in the 1.8 V range at 2 mA with VOUT at 4.269 V, above VIN: the xhigh_po divider's false state,
+which the nodesets hold off with the default solver (the same sample read a kick ratio of 0.161 there).
+Cause: the operating point of the loop bench rests on nodesets, and the solver's pivoting decides which
+of the two states it lands in. Fix: the loop bench keeps the default solver. A start that leaves the
+false state by itself, with no nodesets, is the repair of R39.
