@@ -1088,7 +1088,7 @@ def runs_text(args, signoff, bench):
             where_text = 'not run'
         failed = f', failed: {", ".join(runs.failed)}' if runs.failed else ''
         rows.append([f'make datasheet ({name})', f'``signoff sim {DATASHEET_CONFIG} {name} --corner tt,ss_cold,ff_hot '
-                     f'-j 2 --out {relative(os.path.join(args.benches, name))}``, {where_text}{failed}'])
+                     f'--out {relative(os.path.join(args.benches, name))}``, {where_text}{failed}'])
     return text + list_table(['Run', 'What was run'], rows, [22, 78])
 
 

@@ -10,6 +10,20 @@ figures that the design review relies on. Once before the corners are closed, th
 at the crossings of the specification's ranges, and a longer power-up set runs on VIN ramps of 3 us to
 1 ms, both outside CI.
 
+Run time
+--------
+
+A clean clone's ``.ci/run`` with an empty HOME (unit tests, the drawn core's run, the regulator's run with
+its faults, then the model's own testbenches) took 32.3 minutes on 8 cores at commit f3ce488, 215 CPU
+minutes: 21.5 minutes in the regulator's rows and 8.5 in its faults. In that run every bench took about a
+fifth longer than in two runs of the same benches earlier the same day (the loop bench 45.6 CPU minutes
+against 41.0 and 39.4), on a shared machine. The spec rows are bound by CPU: the loop bench takes about 40
+CPU minutes (27 runs of four 25 us transients at a 2 ns step) and the model fit about 25. The fit's sweeps
+of the held core need gmin stepping at most points with the kit's models, so they run split by pass gate
+drive, four decks at a time, which brought the model's fault run from 557 to 425 s. The miswired-Cm1
+fault is judged on the kick's 5 mismatch runs at ff_hot rather than the 12 points of kick_lo_light,
+which brought its run from 885 to 503 s.
+
 Drawn core
 ----------
 

@@ -31,7 +31,7 @@ pushes v1 within tens of nanoseconds, so a 100 ns edge from 0.05 to 2 mA stays w
 
 ## Results
 
-Figures from `signoff run signoff/orr_dual_range_ldo.toml` (kind models) at tt, ss_cold and ff_hot and at the VIN, VDDL and temperature ends each row names. The core (ldo_ea, ldo_gain, ldo_comp, ldo_clamp, ldo_fast) runs as its capacitance-extracted layout, and the outer leaves as schematic netlists with estimated wire loads on every net, so every figure below is on the extracted core. "Worst" is the worst value over those conditions, and "Where" the condition that gave it. The table is copied from the `spec/table.md` of that run of the `.ci/run` of a clean clone of commit 86ed95e (2026-12-23, 8 cores), where signoff's status reads "on the schematic" for rows that also involve the schematic leaves. The rows that begin "model" and the load-step row of the SystemVerilog model compare the model with the transistors at each corner. The drawn core itself is judged by `signoff run signoff/ldo_core.toml` (kind analog): DRC and LVS clean, 51,537 um2 and 3,454 fF of wiring, as the Verification document records in its section Drawn core.
+Figures from `signoff run signoff/orr_dual_range_ldo.toml` (kind models) at tt, ss_cold and ff_hot and at the VIN, VDDL and temperature ends each row names. The core (ldo_ea, ldo_gain, ldo_comp, ldo_clamp, ldo_fast) runs as its capacitance-extracted layout, and the outer leaves as schematic netlists with estimated wire loads on every net, so every figure below is on the extracted core. "Worst" is the worst value over those conditions, and "Where" the condition that gave it. The table is copied from the `spec/table.md` of that run of the `.ci/run` of a clean clone of commit f3ce488 (2026-12-24, 8 cores), where signoff's status reads "on the schematic" for rows that also involve the schematic leaves. The rows that begin "model" and the load-step row of the SystemVerilog model compare the model with the transistors at each corner. The drawn core itself is judged by `signoff run signoff/ldo_core.toml` (kind analog): DRC and LVS clean, 51,537 um2 and 3,454 fF of wiring, as the Verification document records in its section Drawn core.
 
 For the figures a user of the IP looks for (line and load regulation, dropout, drift, supply current against load, PSRR and noise against frequency, start-up) with their minimum, typical and maximum, the source and run of each, the area and the curves, see the orr_dual_range_ldo datasheet, section Electrical characteristics, which `make datasheet` writes from the latest signoff run.
 
