@@ -24,6 +24,10 @@ drive, four decks at a time, which brought the model's fault run from 557 to 425
 fault is judged on the kick's 5 mismatch runs at ff_hot rather than the 12 points of kick_lo_light,
 which brought its run from 885 to 503 s.
 
+The same run of the next commit, cd943d5, whose change from f3ce488 is in documents only, took 28.8
+minutes on 8 cores (188 CPU minutes): 18.5 minutes in the regulator's rows and 8.0 in its faults, with
+the same table of figures.
+
 Drawn core
 ----------
 
