@@ -945,7 +945,11 @@ def build(args):
              '(ldo_bias, ldo_pass, ldo_divider, ldo_level_shifter, ldo_cout) as schematics with estimated wire '
              'loads. The Source column of each table says so as "extracted core, schematic leaves". '
              + ('No figure comes from the SystemVerilog model yet.' if not any(l.points for l in model)
-                else 'Figures marked "model" come from the SystemVerilog model.'), '']
+                else 'Figures marked "model" come from the SystemVerilog model.')
+             + ' A transistor-level run of the IP must start from VIN = 0 with uic, or from an operating point '
+             'with the nodesets of benches/nodeset_ip.inc, as the benches here do. Without them the operating '
+             'point that ngspice finds can settle in a false state of the kit\'s res_xhigh_po model, with VOUT '
+             'above VIN, which the chip does not have.', '']
     text += ['Block diagram', '-------------', '', '.. code-block:: text', '']
     text += ['   ' + line for line in DIAGRAM.splitlines()] + ['']
     text += ['Ports', '-----', ''] + list_table(['Port', 'Direction', 'Range', 'Function'], PORTS, [10, 12, 16, 62])

@@ -185,8 +185,12 @@ the short whole-regulator benches at the crossings of the specification's ranges
 minutes on 2 cores). `make ramps` powers the regulator up on VIN ramps of 3 us to 1 ms in both ranges at
 0.05 and 2 mA, at the three corners and the crossings, also outside CI (about 50 minutes on 3 cores).
 Verification, in its sections Mismatch sets, Crossings and Power-up on VIN ramps, records what these targets
-gave. `make netlists` only netlists the xschem leaves into `build/netlist/`. `make doc/ldo_core_layout.png`
-redraws the committed picture of the layout with KLayout's Python module ($PYTHON_EXE).
+gave. `make netlists` only netlists the xschem leaves into `build/netlist/`. A transistor-level run of the
+IP must start from VIN = 0 with uic, or from an operating point with the nodesets of
+benches/nodeset_ip.inc, as the benches here do. Without them the operating point that ngspice finds can
+settle in a false state of the kit's res_xhigh_po model, with VOUT above VIN, which the chip does not have.
+`make doc/ldo_core_layout.png` redraws the committed picture of the layout with KLayout's Python module
+($PYTHON_EXE).
 
 The project needs the SKY130 kit (sky130A under PDK_ROOT) and these tools: xschem, ngspice, Magic, Python 3
 with NumPy, Matplotlib and pytest, GNU make, and `signoff`, the sign-off command. `.ci/run` installs the
